@@ -7,8 +7,13 @@ xbank iref f0_code0 f0_code1 f0_code2 f0_code3 qh0 qh1 qh2 qh3 ql0 ql1 ql2 ql3
 xclamp_bias vcm vup vdn gp gn vss clamp_bias
 
 * VDGA1 takes the H cell as B (beta1 = Q), VDGA2 the L cell as B (beta2 = 1/Q)
-xv1 in1 w2 in2 w1 vcm gp gn iba1 ih1 ihx1 il1 ilx1 vdd vss vdga
-xv2 w1 w2 in3 w2 vcm gp gn iba2 il2 ilx2 ih2 ihx2 vdd vss vdga
+xv1 in1 w2 in2 w1 wf1 vcm gp gn iba1 ih1 ihx1 il1 ilx1 vdd vss vdga
+xv2 w1 w2 in3 w2 wf2 vcm gp gn iba2 il2 ilx2 ih2 ihx2 vdd vss vdga
+
+* cell C's feedback leaves each VDGA on wf and returns on a metal link, the point where
+* ccva_loop breaks the loop
+rlink1 w1 wf1 sky130_fd_pr__res_generic_m1 w=1 l=1
+rlink2 w2 wf2 sky130_fd_pr__res_generic_m1 w=1 l=1
 
 xbuffer w2 out ibuf vdd vss sf_buffer
 

@@ -1,10 +1,10 @@
 * voltage differencing gain amplifier with its floating capacitor
-.subckt vdga p n cap w vcm gp gn iba ibb ibbx ibc ibcx vdd vss
+.subckt vdga p n cap w wf vcm gp gn iba ibb ibbx ibc ibcx vdd vss
 
 * cell A drives the inner node z
 xa p n z iba vdd vss ag_cell
 
-xccva z w vcm gp gn ibb ibbx ibc ibcx vdd vss ccva
+xccva z w wf vcm gp gn ibb ibbx ibc ibcx vdd vss ccva
 
 * 4 pF floating capacitor, top plate (c0) on z, so the metal 3 bottom plate and its
 * substrate parasitic hang on the low-impedance side of R

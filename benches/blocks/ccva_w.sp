@@ -13,8 +13,8 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * both CCVAs as wired in biquad, z held at mid-rail
 vhold hold 0 {vdd / 2}
-xccva1 hold w1 vcm gp gn ih1 ihx1 il1 ilx1 vdd 0 ccva
-xccva2 hold w2 vcm gp gn il2 ilx2 ih2 ihx2 vdd 0 ccva
+xccva1 hold w1 w1 vcm gp gn ih1 ihx1 il1 ilx1 vdd 0 ccva
+xccva2 hold w2 w2 vcm gp gn il2 ilx2 ih2 ihx2 vdd 0 ccva
 
 * loads: w1 drives cell A2's p input, w2 the n inputs of both cells A and the buffer
 xa1 hold w2 za1 iba1 vdd 0 ag_cell
