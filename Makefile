@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := ag_cell mirror_bank sf_buffer w_clamp clamp_bias
+LEAVES := ag_cell mirror_bank sf_buffer w_clamp clamp_bias lead_bias lead
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/biquad.toml
 PYTHON ?= python3

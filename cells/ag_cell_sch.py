@@ -62,6 +62,30 @@ for name,t,x,y,W,L,nf,D,G,S,B,note in devs:
         out.append('C {devices/lab_pin.sym} %d %d %d %d {name=l%d sig_type=std_logic lab=%s}' % (x+dx, y+dy, rot, flip, label, net))
     texts.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x-60, y+45))
 out += texts
+
+# well junctions, left out of the LVS netlist because extraction carries them as well capacitance.
+# Fixed capacitors stand in for the kit's pw2dn diode, whose model loses the operating point of
+# the whole filter; 50 fF is that diode at 150 um2 and 50 um of perimeter, reverse biased 1.65 V.
+# n-wells at 0.12 fF/um2, the extraction's own figure.
+wells = [
+ ('C4', 'capa', -280, 640, 'sna', 'vdd', '50f', 0, 0, 'isolated p-well of doublet a, about 150 um2, deep n-well on vdd'),
+ ('C5', 'capa',  480, 640, 'snb', 'vdd', '50f', 0, 0, 'isolated p-well of doublet b'),
+ ('C1', 'capa', -280, -660, 'spa', 'vss', '30f', 0, 0, 'n-well of p doublet a, about 240 um2'),
+ ('C2', 'capa',  480, -660, 'spb', 'vss', '30f', 0, 0, 'n-well of p doublet b'),
+ ('C3', 'capa', -900, -660, 'xr', 'vss', '10f', 0, 0, 'n-well of the replica pair, about 80 um2'),
+]
+for name, kind, x, y, top, bottom, model, area, perim, note in wells:
+    if kind == 'diode':
+        out.append('C {sky130_fd_pr/diode.sym} %d %d 0 0 {name=%s\nmodel=%s\narea=%g\nperim=%g\nspiceprefix=X\nlvs_ignore=open}'
+                   % (x, y, name, model, area, perim))
+        pins = ((0, 30, top), (0, -30, bottom))
+    else:
+        out.append('C {devices/capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nlvs_ignore=open}' % (x, y, name, model))
+        pins = ((0, -30, top), (0, 30, bottom))
+    for dx, dy, net in pins:
+        label += 1
+        out.append('C {devices/lab_pin.sym} %d %d 0 1 {name=l%d sig_type=std_logic lab=%s}' % (x + dx, y + dy, label, net))
+    out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 30, y - 10))
 for text,x,y in [('p mirror and tails',-900,-600),('p doublets',-280,-380),('cascodes',-280,0),('n doublets',-280,380),('n mirror',-900,580),('n cascode gates on spa, p cascode gates on snb',-280,30)]:
     out.append('T {%s} %d %d 0 0 0.3 0.3 {}' % (text,x,y))
 sys.stdout.write('\n'.join(out)+'\n')

@@ -11,7 +11,8 @@ C {devices/iopin.sym} -300 -230 0 0 {name=p2 lab=vup}
 C {devices/iopin.sym} -300 -200 0 0 {name=p3 lab=vdn}
 C {devices/iopin.sym} -300 -170 0 0 {name=p4 lab=gp}
 C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=gn}
-C {devices/iopin.sym} -300 -110 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} -300 -110 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1
 W=1
 L=91
@@ -49,8 +50,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 50 0 1 {name=l7 sig_type=std_logic lab=vup}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l8 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l9 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l10 sig_type=std_logic lab=vup}
-T {replica of the p clamp, a fifth of its width} 60 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l10 sig_type=std_logic lab=vdd}
+T {replica of the p clamp, a fifth of its width, body on vdd as the clamp's} 60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MN1
 W=4
 L=0.5
@@ -68,5 +69,5 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 190 0 1 {name=l11 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l12 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l13 sig_type=std_logic lab=vdn}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l14 sig_type=std_logic lab=vdn}
-T {replica of the n clamp in its own p-well, a fifth of its width} 60 210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {replica of the n clamp, a fifth of its width, body on vss as the clamp's} 60 210 0 0 0.2 0.2 {}

@@ -28,9 +28,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {5 times its replica, 50 ua at 0.3 v above vcm} 60 -110 0 0 0.2 0.2 {}
-T {l 0.5 and w 20 keep about 30 ff on w} 60 -90 0 0 0.2 0.2 {}
+T {n-well on vdd, l 0.5 and w 20 keep about 30 ff on w} 60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MN1
 W=20
 L=0.5
@@ -48,6 +48,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=w}
-T {isolated p-well, body on w} 60 90 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {body on vss, no well on w} 60 90 0 0 0.2 0.2 {}
 T {5 times its replica, 50 ua at 0.3 v below vcm} 60 110 0 0 0.2 0.2 {}

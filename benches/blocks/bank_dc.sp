@@ -39,9 +39,10 @@ rl2 qls2 qlc2 1k
 rl3 qls3 qlc3 1k
 
 xdut iref f0c0 f0c1 f0c2 f0c3 qhc0 qhc1 qhc2 qhc3 qlc0 qlc1 qlc2 qlc3
-+ iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf iup ign igp isink vdd_dut 0 mirror_bank
++ iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf iup ign igp isink ilb vdd_dut 0 mirror_bank
 
-* clamp bias lines held near their levels in the filter
+* clamp and lead bias lines held near their levels in the filter
+vlilb ilb 0 0.6
 vmup iup lup 0
 vmgn ign lgn 0
 vmgp igp lgp 0
@@ -94,7 +95,8 @@ rt9 ltop t9 1k
 rt10 ltop t10 1k
 rt11 ltop t11 1k
 xsw irefs2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
-+ sba1 sba2 sh1 sl1 sh2 sl2 shx1 slx1 shx2 slx2 sbuf sup sgn sgp ssink vdd 0 mirror_bank
++ sba1 sba2 sh1 sl1 sh2 sl2 shx1 slx1 shx2 slx2 sbuf sup sgn sgp ssink slb vdd 0 mirror_bank
+vslb slb 0 0.6
 vsup sup 0 {vdd / 2 + 0.3}
 vsgn sgn 0 {vdd / 2 + 0.6}
 vsgp sgp 0 {vdd / 2 - 0.8}

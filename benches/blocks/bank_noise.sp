@@ -35,7 +35,8 @@ rl2 qls2 qlc2 1k
 rl3 qls3 qlc3 1k
 
 xdut iref f0c0 f0c1 f0c2 f0c3 qhc0 qhc1 qhc2 qhc3 qlc0 qlc1 qlc2 qlc3
-+ iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf iup ign igp isink vdd_dut 0 mirror_bank
++ iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf iup ign igp isink ilb vdd_dut 0 mirror_bank
+vlilb ilb 0 0.6
 vlup iup 0 {vdd / 2 + 0.3}
 vlgn ign 0 {vdd / 2 + 0.6}
 vlgp igp 0 {vdd / 2 - 0.8}

@@ -7,8 +7,8 @@ ccva_w: w-node conductance, capacitance and pole of both CCVAs with their loads,
 .param inject1 = 1 inject2 = 0
 
 xbank iref f0_code0 f0_code1 f0_code2 f0_code3 qh0 qh1 qh2 qh3 ql0 ql1 ql2 ql3
-+ iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf vup gn gp vdn vdd 0 mirror_bank
-xclamp_bias vcm vup vdn gp gn 0 clamp_bias
++ iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf vup gn gp vdn ilb vdd 0 mirror_bank
+xclamp_bias vcm vup vdn gp gn vdd 0 clamp_bias
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * both CCVAs as wired in biquad, z held at mid-rail

@@ -1,0 +1,151 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gate bias of the leads} -200 -520 0 0 0.3 0.3 {}
+T {a replica at vcm sets vsg for 20 ua, so each lead's r follows the cells' gm;} -200 -490 0 0 0.2 0.2 {}
+T {the replica's current enters and leaves vcm in equal parts} -200 -470 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=ilb}
+C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=vcm}
+C {devices/iopin.sym} -300 -340 0 0 {name=p3 lab=glead}
+C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MN1
+W=320
+L=8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=ilb}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=ilb}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {n diode at 20 ua from the bank} 60 190 0 0 0.2 0.2 {}
+T {wide with l 8, so the sink below holds 97 % at 0.23 v} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=MN2
+W=320
+L=8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l5 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=ilb}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {sink of the replica, uncascoded,} 360 190 0 0 0.2 0.2 {}
+T {its drain sits 0.23 v above vss at ss cold} 360 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MP2
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l9 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l11 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l12 sig_type=std_logic lab=vcm}
+T {replica diode, fingers of the lead, 20 ua} 360 -10 0 0 0.2 0.2 {}
+T {source and n-well on vcm as the lead's} 360 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=MN3
+W=320
+L=8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l13 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=ilb}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {copy of the diode into the p diode} 660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -200 0 0 {name=MP1
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l17 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {p diode at 20 ua} 660 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=MP3
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l21 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l22 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {push, returns the replica's 20 ua into vcm} 360 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MC1
+W=20
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {decoupling, inverted p mos cap of about 1 pf,} 60 -210 0 0 0.2 0.2 {}
+T {keeps each lead's feed from the other's} 60 -190 0 0 0.2 0.2 {}
