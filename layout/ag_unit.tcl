@@ -1,0 +1,377 @@
+# drawing helpers and the Arbel-Goldminz unit, sourced by layout/vdga.tcl
+# every coordinate is in um; the kit's grid is 0.005 um
+
+proc grid {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# M1 is widened along dir (v or h) so that the cut is enclosed on two opposite sides
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# vertical and horizontal wires, centred on the line given
+proc vwire {layer x y1 y2 width} {
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc hwire {layer y x1 x2 width} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc label_at {layer x y net} {
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net c $layer
+    port make
+}
+
+# outline of a gencell MOS (its FIXED_BBOX), the ring's centre line
+proc mos_size {type w l nf} {
+    set pitch [expr {$l + 0.29}]
+    set width [expr {$nf * $pitch + 1.34}]
+    if {$type eq "p"} {set height [expr {$w + 2.02}]} else {set height [expr {$w + 1.93}]}
+    return [list $width $height]
+}
+
+# Places one kit MOS centred on (cx, cy) with gate pads top and bottom and returns its
+# geometry: outline, strip and pad positions.
+proc mos {name type w l nf cx cy} {
+    lassign [mos_size $type $w $l $nf] width height
+    set left [expr {$cx - $width / 2.0}]
+    set bottom [expr {$cy - $height / 2.0}]
+    box [grid $left]um [grid $bottom]um [grid $left]um [grid $bottom]um
+    if {$type eq "p"} {
+        set cell sky130::sky130_fd_pr__pfet_g5v0d10v5
+        set padoff 0.32
+    } else {
+        set cell sky130::sky130_fd_pr__nfet_g5v0d10v5
+        set padoff 0.275
+    }
+    magic::gencell $cell $name w $w l $l nf $nf guard 1 viagl 100 topc 1 botc 1
+    select clear
+    set pitch [expr {$l + 0.29}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+    }
+    set pads {}
+    for {set f 0} {$f < $nf} {incr f} {
+        lappend pads [expr {$cx + ($f + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    return [dict create cx $cx cy $cy w $w l $l nf $nf \
+        left $left right [expr {$left + $width}] bottom $bottom top [expr {$bottom + $height}] \
+        strips $strips pads $pads \
+        padtop [expr {$cy + $w / 2.0 + $padoff}] padbot [expr {$cy - $w / 2.0 - $padoff}]]
+}
+
+# M2 bar across a device at height y
+proc bar {dev y} {
+    hwire m2 $y [expr {[dict get $dev left] + 0.35}] [expr {[dict get $dev right] - 0.35}] 0.32
+}
+
+# Joins a device's terminals on M2 bars and returns {net y ...} for the risers.
+# roles gives each strip's net (by index) and each finger's gate net and pad side.
+proc mos_bars {dev stripnets gatenets gatesides} {
+    set w [dict get $dev w]
+    set cy [dict get $dev cy]
+    set levels [list [expr {$cy - $w / 2.0 + 0.3}] [expr {$cy + $w / 2.0 - 0.3}] $cy]
+    set bars {}
+    set slot 0
+    set used {}
+    foreach net $stripnets {
+        if {![dict exists $used $net]} {
+            dict set used $net [lindex $levels $slot]
+            incr slot
+        }
+    }
+    foreach x [dict get $dev strips] net $stripnets {
+        via1 $x [dict get $used $net]
+    }
+    dict for {net y} $used {
+        bar $dev $y
+        lappend bars $net $y
+    }
+    set gused {}
+    foreach x [dict get $dev pads] net $gatenets side $gatesides {
+        set y [dict get $dev pad$side]
+        via1 $x $y h
+        dict set gused "$net $side" $y
+    }
+    dict for {key y} $gused {
+        bar $dev $y
+        lappend bars [lindex $key 0] $y
+    }
+    return $bars
+}
+
+# Body contact: via on the ring's left metal, M2 stub out to a riser left of the ring.
+proc mos_body {dev} {
+    set x [dict get $dev left]
+    set y [dict get $dev cy]
+    via1 $x $y
+    hwire m2 $y [expr {$x - 0.8}] [expr {$x + 0.16}] 0.32
+    return [list [expr {$x - 0.6}] $y]
+}
+
+# M3 riser from a device's bars (all of one net) to a channel track
+proc riser {x ys ytrack} {
+    set lo $ytrack
+    set hi $ytrack
+    foreach y $ys {
+        via2 $x $y
+        if {$y < $lo} {set lo $y}
+        if {$y > $hi} {set hi $y}
+    }
+    via2 $x $ytrack
+    vwire m3 $x [expr {$lo - 0.17}] [expr {$hi + 0.17}] 0.34
+}
+
+# Wires a placed device to the channel tracks; tracks is a dict net -> y.
+proc mos_route {dev bars body tracks} {
+    set nets {}
+    foreach {net y} $bars {
+        dict lappend nets $net $y
+    }
+    set x [expr {[dict get $dev left] + 0.75}]
+    dict for {net ys} $nets {
+        if {$x > [dict get $dev right] - 0.55} {
+            error "no room for a riser of $net in device at [dict get $dev cx]"
+        }
+        riser $x $ys [dict get $tracks $net]
+        set x [expr {$x + 0.75}]
+    }
+    lassign [mos_body $dev] bx by
+    riser $bx [list $by] [dict get $tracks $body]
+}
+
+# a plain device: even strips source, odd strips drain
+proc plain {name type w l nf cx cy d g s b tracks} {
+    set dev [mos $name $type $w $l $nf $cx $cy]
+    set stripnets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripnets [expr {$k % 2 ? $d : $s}]
+    }
+    set gatenets [lrepeat $nf $g]
+    set sides [lrepeat $nf top]
+    mos_route $dev [mos_bars $dev $stripnets $gatenets $sides] $b $tracks
+    return $dev
+}
+
+# A 3:1 doublet as one diffusion of 16 fingers: pairs of fingers share a drain and the
+# pairs run A A B A A B A A, so both devices have the same centroid. Device A's gates
+# are joined on the top pads, device B's on the bottom pads.
+proc doublet {name type w l cx cy ga da gb db s b tracks} {
+    set pattern {A A B A A B A A}
+    set dev [mos $name $type $w $l 16 $cx $cy]
+    set stripnets {}
+    set gatenets {}
+    set sides {}
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k % 2 == 0} {
+            lappend stripnets $s
+        } else {
+            set who [lindex $pattern [expr {$k / 2}]]
+            lappend stripnets [expr {$who eq "A" ? $da : $db}]
+        }
+    }
+    foreach who $pattern {
+        foreach f {0 1} {
+            lappend gatenets [expr {$who eq "A" ? $ga : $gb}]
+            lappend sides [expr {$who eq "A" ? "top" : "bot"}]
+        }
+    }
+    mos_route $dev [mos_bars $dev $stripnets $gatenets $sides] $b $tracks
+    return $dev
+}
+
+# Isolated p-well around an n device: deep n-well, its n-well ring and a tap on vdd,
+# brought to a riser on the ring's left side.
+proc iso_well {dev ytrack} {
+    set m 2.0
+    set x1 [expr {[dict get $dev left] - $m}]
+    set y1 [expr {[dict get $dev bottom] - $m}]
+    set x2 [expr {[dict get $dev right] + $m}]
+    set y2 [expr {[dict get $dev top] + $m}]
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    sky130::mvdeep_nwell_draw
+    set tx [expr {$x1 - 0.03}]
+    set cy [dict get $dev cy]
+    rect mcon [expr {$tx - 0.085}] [expr {$cy - 0.085}] [expr {$tx + 0.085}] [expr {$cy + 0.085}]
+    vwire m1 $tx [expr {$cy - 0.3}] [expr {$cy + 0.9}] 0.32
+    via1 $tx [expr {$cy + 0.6}]
+    riser $tx [list [expr {$cy + 0.6}]] $ytrack
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# a horizontal M2 track per net, from x1 to x2, at the y given in tracks
+proc channel {tracks x1 x2} {
+    dict for {net y} $tracks {
+        hwire m2 $y $x1 $x2 0.32
+    }
+}
+
+# Track heights: the first net nearest to y0, going in the direction dir (+1 up, -1 down).
+proc track_table {nets y0 dir} {
+    set tracks {}
+    set y $y0
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y + $dir * 0.6}]
+    }
+    return $tracks
+}
+
+# One Arbel-Goldminz unit with its lower left corner near (x0, y0). The n row sits at the
+# bottom, then the n and p channels, then the p row. Links on M3 at the right join the
+# channels and carry the unit's ports. Returns a dict: bbox and link x per net,
+# and the y span of the links.
+proc ag_unit {prefix x0 y0 sizes nets} {
+    set gap 3.0
+    foreach key [dict keys $sizes] {
+        set $key [dict get $sizes $key]
+    }
+    lassign $nets inp inn out ib vdd vss
+    set xr ${prefix}_xr
+    set vpb ${prefix}_vpb
+    set spa ${prefix}_spa
+    set spb ${prefix}_spb
+    set sna ${prefix}_sna
+    set snb ${prefix}_snb
+    set dp1 ${prefix}_dp1
+    set dp2 ${prefix}_dp2
+    set dn1 ${prefix}_dn1
+    set dn2 ${prefix}_dn2
+
+    # row heights
+    set hn 0
+    foreach dev {mirror mirror_ref ncas ndoublet} {
+        lassign [dict get $sizes $dev] w l nf
+        lassign [mos_size n $w $l $nf] width height
+        if {$dev eq "ndoublet"} {set height [expr {$height + 5.5}]}
+        if {$height > $hn} {set hn $height}
+    }
+    set hp 0
+    foreach dev {tail pref replica pcas pdoublet} {
+        lassign [dict get $sizes $dev] w l nf
+        lassign [mos_size p $w $l $nf] width height
+        if {$height > $hp} {set hp $height}
+    }
+
+    set nnets [list $dn1 $dn2 $sna $snb $ib $vpb $vss $vdd $spa $inp $inn $out]
+    set pnets [list $out $inn $inp $snb $spa $vss $vdd $vpb $xr $spb $dp1 $dp2]
+    set ntop [expr {$y0 + $hn + 1.0}]
+    set ntracks [track_table $nnets $ntop 1]
+    set ptop [expr {$ntop + 0.6 * [llength $nnets] + 0.6}]
+    set ptracks [track_table [lreverse $pnets] $ptop 1]
+    set prow [expr {$ptop + 0.6 * [llength $pnets] + 0.6}]
+
+    # n row, tops aligned under the n channel
+    set x [expr {$x0 + 1.5}]
+    set ny [expr {$y0 + $hn}]
+    set rowdevs {}
+    foreach {dev name d g s} [list \
+            mirror_ref MN10 $vpb $ib $vss \
+            mirror MN7 $ib $ib $vss \
+            mirror MN8 $sna $ib $vss \
+            ndoublet MN1 {} {} {} \
+            ncas MN5 $vdd $spa $dn1 \
+            ncas MN6 $out $spa $dn2 \
+            mirror MN9 $snb $ib $vss \
+            ndoublet MN3 {} {} {}] {
+        lassign [dict get $sizes $dev] w l nf
+        if {$dev eq "ndoublet"} {
+            lassign [mos_size n $w $l 16] width height
+            set x [expr {$x + 2.0}]
+            set cy [expr {$ny - 2.6 - $height / 2.0}]
+            set cx [expr {$x + $width / 2.0}]
+            if {$name eq "MN1"} {
+                set d [doublet ${prefix}_$name n $w $l $cx $cy $inp $dn1 $inn $dn2 $sna $sna $ntracks]
+            } else {
+                set d [doublet ${prefix}_$name n $w $l $cx $cy $inn $dn2 $inp $dn1 $snb $snb $ntracks]
+            }
+            iso_well $d [dict get $ntracks $vdd]
+            set x [expr {$x + $width + 2.6 + $gap}]
+        } else {
+            lassign [mos_size n $w $l $nf] width height
+            set cy [expr {$ny - $height / 2.0}]
+            set cx [expr {$x + $width / 2.0}]
+            plain ${prefix}_$name n $w $l $nf $cx $cy $d $g $s $vss $ntracks
+            set x [expr {$x + $width + $gap}]
+        }
+    }
+    set nright $x
+
+    # p row, bottoms aligned over the p channel
+    set x [expr {$x0 + 1.5}]
+    foreach {dev name d g s b} [list \
+            replica MP10 $vpb $inp $xr $xr \
+            replica MP11 $vpb $inn $xr $xr \
+            pref MP7 $xr $vpb $vdd $vdd \
+            tail MP8 $spa $vpb $vdd $vdd \
+            pdoublet MP1 {} {} {} {} \
+            pcas MP5 $vss $snb $dp1 $vdd \
+            pcas MP6 $out $snb $dp2 $vdd \
+            pdoublet MP3 {} {} {} {} \
+            tail MP9 $spb $vpb $vdd $vdd] {
+        lassign [dict get $sizes $dev] w l nf
+        if {$dev eq "pdoublet"} {set nf 16}
+        lassign [mos_size p $w $l $nf] width height
+        set cy [expr {$prow + $height / 2.0}]
+        set cx [expr {$x + $width / 2.0}]
+        if {$name eq "MP1"} {
+            doublet ${prefix}_$name p $w $l $cx $cy $inp $dp1 $inn $dp2 $spa $spa $ptracks
+        } elseif {$name eq "MP3"} {
+            doublet ${prefix}_$name p $w $l $cx $cy $inn $dp2 $inp $dp1 $spb $spb $ptracks
+        } else {
+            plain ${prefix}_$name p $w $l $nf $cx $cy $d $g $s $b $ptracks
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+    set pright $x
+    set right [expr {max($nright, $pright)}]
+
+    # channels and the links between them
+    set links [list $inp $inn $out $ib $vdd $vss $vpb $spa $snb]
+    set xend [expr {$right + 0.6 + 0.8 * [llength $links]}]
+    channel $ntracks $x0 $xend
+    channel $ptracks $x0 $xend
+    set ylo [expr {$ntop - 0.3}]
+    set yhi [expr {$ptop + 0.6 * ([llength $pnets] - 1) + 0.3}]
+    set linkx {}
+    set lx [expr {$right + 0.8}]
+    foreach net $links {
+        set ys {}
+        if {[dict exists $ntracks $net]} {lappend ys [dict get $ntracks $net]}
+        if {[dict exists $ptracks $net]} {lappend ys [dict get $ptracks $net]}
+        foreach y $ys {via2 $lx $y}
+        vwire m3 $lx $ylo $yhi 0.4
+        dict set linkx $net $lx
+        set lx [expr {$lx + 0.8}]
+    }
+    set top [expr {$prow + $hp}]
+    return [dict create bbox [list $x0 $y0 [expr {$xend + 0.5}] $top] links $linkx ylo $ylo yhi $yhi]
+}
