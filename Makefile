@@ -1,10 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ag_cell mirror_bank sf_buffer w_clamp clamp_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LVS_LEAVES := $(LEAVES:%=build/lvs/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff typical blocks plots clean
+.PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot
 
 all: $(NETLISTS)
 
@@ -12,6 +14,30 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# LVS netlists: components marked lvs_ignore (well junctions) are left out
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o build/lvs $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The drawn VDGA is matched against one file with every subcircuit it uses. The wire loads
+# of ccva are dropped there, because the extraction supplies them.
+build/lvs/vdga.spice: cells/vdga.spice cells/ccva.spice build/lvs/ag_cell.spice build/lvs/w_clamp.spice
+	sed '/^c/d' cells/ccva.spice | cat cells/vdga.spice - build/lvs/ag_cell.spice build/lvs/w_clamp.spice > $@
+
+lvs: build/lvs/vdga.spice $(LVS_LEAVES)
+
+layout: build/layout/vdga.mag
+
+build/layout/vdga.mag: layout/vdga.tcl layout/ag_unit.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vdga.tcl > magic.log 2>&1
+	@test -s build/layout/vdga.gds || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/vdga.gds doc/vdga_layout.png
 
 test: pytest signoff
 

@@ -48,6 +48,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=w}
-T {isolated p-well, body on w} 60 90 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {substrate p-well, body on vss} 60 90 0 0 0.2 0.2 {}
 T {5 times its replica, 50 ua at 0.3 v below vcm} 60 110 0 0 0.2 0.2 {}
