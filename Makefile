@@ -5,6 +5,7 @@ LVS_LEAVES := $(LEAVES:%=build/lvs/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/biquad.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot
 
@@ -37,7 +38,7 @@ build/layout/vdga.mag: layout/vdga.tcl layout/ag_unit.tcl
 	@test -s build/layout/vdga.gds || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
 
 layout-plot: layout
-	$(PYTHON) scripts/plot_layout.py build/layout/vdga.gds doc/vdga_layout.png
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/vdga.gds doc/vdga_layout.png
 
 test: pytest signoff
 

@@ -9,7 +9,7 @@ set cell_bc {
 }
 set cell_a $cell_bc
 set lead {15 0.5 16}
-set feed {0.42 40 1}
+set feed {0.42 20 2}
 set clamp_p {10 0.5 2}
 set clamp_n {10 0.5 2}
 set mim_side 22.36
@@ -78,21 +78,25 @@ plain LEAD p $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}]
 set x [expr {$x + $width + 3.0}]
 set row_top [expr {$yrow + $height}]
 
-# The feed is one long finger too narrow for bars: vias sit on its two strips and its
-# gate pad, each with its own riser.
+# The feed is two long fingers in series (the kit's models stop at L = 20), too narrow for
+# bars: vias sit on its outer strips and gate pads, each net with its own riser.
 lassign $feed w l nf
 lassign [mos_size n $w $l $nf] width height
 set cx [expr {$x + $width / 2.0}]
 set cy [expr {$yrow + $height / 2.0}]
 set dev [mos FEED n $w $l $nf $cx $cy]
-lassign [dict get $dev strips] s0 s1
+set s0 [lindex [dict get $dev strips] 0]
+set s1 [lindex [dict get $dev strips] end]
 via1 $s0 $cy
 via1 $s1 $cy
 riser $s0 [list $cy] [dict get $mtracks glead]
 riser $s1 [list $cy] [dict get $mtracks lg]
-via1 $cx [dict get $dev padtop] h
-hwire m1 [dict get $dev padtop] [expr {$cx - 0.5}] [expr {$cx + 0.5}] 0.23
-riser $cx [list [dict get $dev padtop]] [dict get $mtracks vdd]
+set ytop [dict get $dev padtop]
+foreach px [dict get $dev pads] {
+    via1 $px $ytop h
+}
+hwire m2 $ytop [expr {[lindex [dict get $dev pads] 0] - 0.2}] [expr {[lindex [dict get $dev pads] end] + 0.2}] 0.32
+riser $cx [list $ytop] [dict get $mtracks vdd]
 lassign [mos_body $dev] bx by
 riser $bx [list $by] [dict get $mtracks vss]
 set x [expr {$x + $width + 3.0}]
