@@ -7,7 +7,7 @@ CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot
+.PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot layout-check
 
 all: $(NETLISTS)
 
@@ -36,6 +36,14 @@ build/layout/vdga.mag: layout/vdga.tcl layout/ag_unit.tcl
 	rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vdga.tcl > magic.log 2>&1
 	@test -s build/layout/vdga.gds || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+# Magic passes a deep n-well with no tap and an untied substrate through DRC and LVS; the
+# extracted netlist names them (Rfloat, untied_substrate), so the check reads it.
+layout-check: layout lvs
+	signoff extract signoff/vdga.toml vdga
+	@test -s build/extracted/vdga.spice
+	@! grep -n 'Rfloat\|untied_substrate' build/extracted/vdga.spice || { echo "floating well or untied substrate in the drawn vdga"; exit 1; }
+	@echo "every well and the substrate are tied"
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/vdga.gds doc/vdga_layout.png

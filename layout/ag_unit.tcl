@@ -138,8 +138,32 @@ proc mos_body {dev} {
     return [list [expr {$x - 0.6}] $y]
 }
 
+# Channel tracks run only as far as their risers and links reach, to keep the
+# wiring capacitance of z, w and the doublets' common sources down.
+proc track_reset {} {
+    global track_span
+    array unset track_span
+}
+
+proc track_note {y x} {
+    global track_span
+    set key [grid $y]
+    if {[info exists track_span($key)]} {
+        lassign $track_span($key) lo hi
+        set track_span($key) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        set track_span($key) [list $x $x]
+    }
+}
+
+proc track_start {y} {
+    global track_span
+    return [lindex $track_span([grid $y]) 0]
+}
+
 # M3 riser from a device's bars (all of one net) to a channel track
 proc riser {x ys ytrack} {
+    track_note $ytrack $x
     set lo $ytrack
     set hi $ytrack
     foreach y $ys {
@@ -228,10 +252,14 @@ proc iso_well {dev ytrack} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# a horizontal M2 track per net, from x1 to x2, at the y given in tracks
-proc channel {tracks x1 x2} {
+# a horizontal M2 track per net, at the y given in tracks, over the span of its vias
+proc channel {tracks} {
+    global track_span
     dict for {net y} $tracks {
-        hwire m2 $y $x1 $x2 0.32
+        set key [grid $y]
+        if {![info exists track_span($key)]} continue
+        lassign $track_span($key) lo hi
+        hwire m2 $y [expr {$lo - 0.4}] [expr {$hi + 0.4}] 0.32
     }
 }
 
@@ -252,6 +280,7 @@ proc track_table {nets y0 dir} {
 # and the y span of the links.
 proc ag_unit {prefix x0 y0 sizes nets} {
     set gap 3.0
+    track_reset
     foreach key [dict keys $sizes] {
         set $key [dict get $sizes $key]
     }
@@ -326,14 +355,15 @@ proc ag_unit {prefix x0 y0 sizes nets} {
     }
     set nright $x
 
-    # p row, bottoms aligned over the p channel
+    # p row, bottoms aligned over the p channel; the replica pair sits between the doublets
+    # so the input tracks stay short
     set x [expr {$x0 + 1.5}]
     foreach {dev name d g s b} [list \
-            replica MP10 $vpb $inp $xr $xr \
-            replica MP11 $vpb $inn $xr $xr \
             pref MP7 $xr $vpb $vdd $vdd \
             tail MP8 $spa $vpb $vdd $vdd \
             pdoublet MP1 {} {} {} {} \
+            replica MP10 $vpb $inp $xr $xr \
+            replica MP11 $vpb $inn $xr $xr \
             pcas MP5 $vss $snb $dp1 $vdd \
             pcas MP6 $out $snb $dp2 $vdd \
             pdoublet MP3 {} {} {} {} \
@@ -358,8 +388,6 @@ proc ag_unit {prefix x0 y0 sizes nets} {
     # channels and the links between them
     set links [list $inp $inn $out $ib $vdd $vss $vpb $spa $snb]
     set xend [expr {$right + 0.6 + 0.8 * [llength $links]}]
-    channel $ntracks $x0 $xend
-    channel $ptracks $x0 $xend
     set ylo [expr {$ntop - 0.3}]
     set yhi [expr {$ptop + 0.6 * ([llength $pnets] - 1) + 0.3}]
     set linkx {}
@@ -368,11 +396,16 @@ proc ag_unit {prefix x0 y0 sizes nets} {
         set ys {}
         if {[dict exists $ntracks $net]} {lappend ys [dict get $ntracks $net]}
         if {[dict exists $ptracks $net]} {lappend ys [dict get $ptracks $net]}
-        foreach y $ys {via2 $lx $y}
+        foreach y $ys {
+            via2 $lx $y
+            track_note $y $lx
+        }
         vwire m3 $lx $ylo $yhi 0.4
         dict set linkx $net $lx
         set lx [expr {$lx + 0.8}]
     }
+    channel $ntracks
+    channel $ptracks
     set top [expr {$prow + $hp}]
     return [dict create bbox [list $x0 $y0 [expr {$xend + 0.5}] $top] links $linkx ylo $ylo yhi $yhi]
 }

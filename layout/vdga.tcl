@@ -71,6 +71,7 @@ set ychan [expr {[lindex [dict get $ucx bbox] 3] + $unit_gap}]
 set mtracks [track_table $misc_nets $ychan 1]
 set yrow [expr {$ychan + 0.6 * [llength $misc_nets] + 0.6}]
 
+track_reset
 set x [expr {$col_r + 1.5}]
 lassign $lead w l nf
 lassign [mos_size p $w $l $nf] width height
@@ -152,11 +153,11 @@ vwire m3 $x_c0 [dict get $mtracks c0] $bus_c0 0.34
 set mim_top [expr {$bus_c0 + 0.5}]
 
 # lead row channel, reaching back over the trunks
-set chan_right [expr {$x_c0 + 1.0}]
-channel $mtracks [expr {$trunk_x0 - 0.5}] $chan_right
 foreach net {z vcm w vdd vss} {
     via2 [dict get $trunks $net] [dict get $mtracks $net]
+    track_note [dict get $mtracks $net] [dict get $trunks $net]
 }
+channel $mtracks
 
 # trunks, and M4 stubs from each unit's links
 set trunk_top [expr {max([dict get $mtracks cap], [dict get $ua yhi]) + 0.5}]
@@ -185,7 +186,8 @@ dict for {net x} $trunks {
     incr i
 }
 foreach net {glead gp gn cap} {
-    label_at m2 [expr {$trunk_x0 - 0.3}] [dict get $mtracks $net] $net
+    set y [dict get $mtracks $net]
+    label_at m2 [expr {[track_start $y] - 0.2}] $y $net
 }
 
 select top cell
