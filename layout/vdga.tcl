@@ -47,7 +47,10 @@ set ua [ag_unit A 0 $y $cell_a {p n z iba vdd vss}]
 unit_ports $ua L {inp p inn n out z ib iba vdd vdd vss vss}
 set top_l [lindex [dict get $ua bbox] 3]
 
-set trunk_x0 [expr {[lindex [dict get $ub bbox] 2] + 1.0}]
+set trunk_x0 0.0
+foreach u [list $ub $ubx $ua] {
+    set trunk_x0 [expr {max($trunk_x0, [lindex [dict get $u bbox] 2] + 1.0)}]
+}
 set trunks {}
 set x $trunk_x0
 foreach net $trunk_nets {
