@@ -57,6 +57,10 @@ The second runs the tests: the measurement package's pytest cases, then the sign
 
 `make blocks` runs the block benches (Arbel-Goldminz cell, mirror bank, buffer, CCVA w nodes) and `make plots` remakes doc/modes_tt.png.
 
+One VDGA is drawn in Magic by layout/vdga.tcl, which places the kit's generated devices and wires them by computed coordinates (layout/ag_unit.tcl draws each Arbel-Goldminz unit from the size table at the top of vdga.tcl). `make layout` writes the .mag cells and the GDS under build/layout, `make lvs` writes the LVS netlists under build/lvs, `make layout-check` extracts the block and fails on a floating deep n-well or an untied substrate, which Magic's DRC and LVS let through, and `make layout-plot` remakes doc/vdga_layout.png. The drawn block has its own configuration, `signoff run signoff/vdga.toml -j 2`, with DRC, LVS, extraction, the excess phase row on the extracted block and a planted layout fault.
+
+![drawn VDGA](doc/vdga_layout.png)
+
 ## Tools
 
 The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest (matplotlib for the plot only), and the machine's `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS there is signed off. The filter is SIGNOFF OPEN today: every item that fails is on signoff/pending, and CI prints that list. .ci/run installs the Python packages and Debian's make, patch and rsync, checks that the tools are there, and calls `make test`. It prints the run's time at its end as "whole run". On a clean clone with an empty HOME on 8 cores, the whole run (netlists, pytest and `signoff run` with the planted fault) took 75 s, and 81 s with the package installs.
@@ -65,6 +69,7 @@ The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 w
 
 | Folder | Contents |
 |---|---|
+| layout/ | Magic Tcl scripts of the drawn VDGA |
 | cells/ | leaf cells as xschem schematics (ag_cell and mirror_bank are typed out by the scripts beside them), ccva, vdga and biquad as SPICE |
 | benches/ | ngspice decks of the sign-off rows, the fixture, the code table (codes.inc), and block benches under blocks/ |
 | jamb_biquad/ | measurements taken from ngspice output (f0, Q, mode fit, THD, ringing, settling, loop gain, noise) |
