@@ -7,7 +7,7 @@ CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot layout-check
+.PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot layout-check signoff-vdga
 
 all: $(NETLISTS)
 
@@ -44,6 +44,9 @@ layout-check: layout lvs
 	@test -s build/extracted/vdga.spice
 	@! grep -n 'Rfloat\|untied_substrate' build/extracted/vdga.spice || { echo "floating well or untied substrate in the drawn vdga"; exit 1; }
 	@echo "every well and the substrate are tied"
+
+signoff-vdga: layout lvs
+	signoff run signoff/vdga.toml -j 2
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/vdga.gds doc/vdga_layout.png
