@@ -1,17 +1,55 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ag_cell mirror_bank sf_buffer w_clamp clamp_bias lead_bias lead
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LVS_LEAVES := $(LEAVES:%=build/lvs/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/biquad.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots clean
+.PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot layout-check signoff-vdga
 
-all: $(NETLISTS)
+all: $(NETLISTS) lvs layout
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# LVS netlists: components marked lvs_ignore (well junctions) are left out
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o build/lvs $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The drawn VDGA is matched against one file with every subcircuit it uses.
+VDGA_PARTS := cells/vdga.spice cells/ccva.spice build/lvs/ag_cell.spice build/lvs/w_clamp.spice build/lvs/lead.spice
+build/lvs/vdga.spice: $(VDGA_PARTS)
+	cat $(VDGA_PARTS) > $@
+
+lvs: build/lvs/vdga.spice $(LVS_LEAVES)
+
+layout: build/layout/vdga.mag
+
+build/layout/vdga.mag: layout/vdga.tcl layout/ag_unit.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vdga.tcl > magic.log 2>&1
+	@test -s build/layout/vdga.gds || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+# Magic passes a deep n-well with no tap and an untied substrate through DRC and LVS; the
+# extracted netlist names them (Rfloat, untied_substrate), so the check reads it.
+layout-check: layout lvs
+	signoff extract signoff/vdga.toml vdga
+	@test -s build/extracted/vdga.spice
+	@! grep -n 'Rfloat\|untied_substrate' build/extracted/vdga.spice || { echo "floating well or untied substrate in the drawn vdga"; exit 1; }
+	@echo "every well and the substrate are tied"
+
+signoff-vdga: layout lvs
+	signoff run signoff/vdga.toml -j 2
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/vdga.gds doc/vdga_layout.png
 
 test: pytest signoff
 
@@ -20,6 +58,7 @@ pytest:
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/vdga.toml
 
 # the filter's main job at typical: the three modes and the tuning figures
 typical: all

@@ -14,6 +14,4 @@ xcx vcm wf w ibcx vdd vss ag_cell
 * returns the missing current beyond it.
 xclamp w gp gn vdd vss w_clamp
 
-* wire load, four output drains, two gates and the clamp on w
-cwire w vss 20f
 .ends ccva

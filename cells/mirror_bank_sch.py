@@ -95,8 +95,8 @@ def coded(tag, out, bits, always_on, fold_units, out_units, note):
 f0 = ['f0_code%d' % k for k in range(4)]
 qh = ['qh%d' % k for k in range(4)]
 ql = ['ql%d' % k for k in range(4)]
-coded('ba1', 'iba1', f0, True, 4, 10, 'gain 2.5 from n sum, 6.25 ua a code step')
-coded('ba2', 'iba2', f0, True, 4, 10, 'gain 2.5 from n sum, 6.25 ua a code step')
+coded('ba1', 'iba1', f0, True, 4, 11, 'gain 2.75 from n sum, 6.875 ua a code step')
+coded('ba2', 'iba2', f0, True, 4, 11, 'gain 2.75 from n sum, 6.875 ua a code step')
 coded('hx1', 'ihx1', qh, False, 4, 16, 'gain 4 from n sum')
 coded('hx2', 'ihx2', qh, False, 4, 16, 'gain 4 from n sum')
 coded('lx1', 'ilx1', ql, False, 4, 16, 'gain 4 from n sum')
