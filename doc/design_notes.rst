@@ -89,6 +89,45 @@ Q spread over corners (open)
    ff with high ones) the top code reads 2.16 and 1.83, so the resistor's corner carries most of
    the spread. A lead that tracks gmC, or much less lag to cancel, is needed.
 
+Tracking lead, attempt 1: replica source on z
+   The res_high_po lead was replaced by a triode pfet between z and the top plate, its gate set
+   by a diode replica whose source sat on z itself, so that the lead's Vsg followed z's own DC
+   level. Q at the Q = 2 and 10 MHz codes spanned 1.83 (ss_cold) to 2.21 (ff_hot), but with a
+   20 uA replica the sink's output conductance loaded z through the replica, and once the sink
+   was made long enough to hold its current at ss_cold (L = 8) it left triode there, z lost
+   its integrator and Q fell to 1.30 (q2, ss_cold). Any DC path into z is a loss term of the
+   integrator, so the replica moved back to vcm.
+
+Tracking lead, attempt 2: replica at vcm, bootstrapped gate
+   lead_bias now holds one replica (8/0.5 at 20 uA) whose source and n-well sit on vcm, a push
+   source that returns the replica's current into vcm, and a wide uncascoded sink (320/8) that
+   keeps 97.4 % of its diode's current at ss_cold with 0.23 V across it (lead bench). Each
+   lead's gate is fed through five 0.42/20 nfets in triode (about 1 MOhm, the model ends at
+   L = 20) and is not decoupled, so its channel capacitance bootstraps it to z. On the schematic
+   Q at the 10 MHz code held 1.75 to 2.22 over 30 samples at every corner and q2_top missed only
+   at ff_hot (2.35). R gmC still moves by -8 to +14 % over the corners (lead bench), because the
+   triode conductance follows sqrt(mu I) while the doublet cells run in moderate inversion, so
+   the lead tracks temperature about a third as steeply as the cells' gm.
+
+Q mismatch split by block
+   With mult raised to 1e6 on one block's devices at a time (30 samples, q2 at tt, schematic,
+   res_high_po lead replaced by the tracking lead), sigma(Q) of 0.068 split as: mirror bank 47 %
+   of the variance, CCVA cells 37 %, lead and its replica 15 %, cells A 14 % (the parts overlap
+   by 13 %). Cell A weighs far less than with the fixed lead, since its offset no longer moves the
+   lead's Vsg. The bank's n and p units were made four times larger at the same W/L (4/8 and
+   10/5), which took sigma to 0.057, and the replica doubled in area (0.052 at tt).
+
+Tracking lead, attempt 3: extracted VDGAs
+   With both VDGAs extracted, the drawn wiring and wells add about 250 fF on z and 330 fF on w,
+   so f0 at the top code fell to 19.7 MHz at ss_hot and Q at the 10 MHz code rose to 2.18 to
+   2.58. The lead was narrowed from 200 to 136 um (R about 480 Ohm), IU raised by 10 % to
+   6.875 uA, and kH at the Q = 2 code lowered from 7 to 6. Q at the 10 MHz code then reads 1.83
+   (ss_cold) to 2.19 (ff_hot) nominally and 1.711 to 2.3285 over 30 samples, one sample of 150
+   above the window at ff_hot (q2). The nominal spread (about +-9 %) and sigma(Q) of 3.2 % leave
+   no room: moving the centre down by 1.5 % puts ss_cold below 1.7. What is left is the MIM
+   corner (+-4 % of Q at the 10 MHz code, which no lead of this kind follows) and the lead's
+   temperature tracking.
+
 Start-up limit cycle at the top codes
    After the 1 us supply ramp at the top f0 code and the Q = 2 code, the filter did not settle at
    tt, ff_cold and ff_hot: w1 swung from rail to rail and z2 between 0.7 and 2.8 V. Cell B of
