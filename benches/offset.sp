@@ -10,6 +10,6 @@ vin3 in3 0 0
 op
 let lp_offset_mv = 1000 * (v(out) - v(vcm))
 let core_offset_mv = 1000 * (v(xdut.w2) - v(vcm))
-print lp_offset_mv core_offset_mv
+print lp_offset_mv core_offset_mv >> figures.txt
 .endc
 .end

@@ -8,8 +8,11 @@ vin3 in3 0 0
 
 .control
 save v(vdd) i(vdd)
-tran 1n 2u
+tran 1n 2u 1u
 let power = -v(vdd) * i(vdd) * 1000
-meas tran supply_mw avg power from=1u to=2u
+let energy = integ(power)
+let last = length(time) - 1
+let supply_mw = energy[last] / (time[last] - time[0])
+print supply_mw >> figures.txt
 .endc
 .end

@@ -15,6 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 ac dec 200 1meg 100meg
+wrdata ac.txt v(out)
 let magnitude = mag(v(out))
 let index = 0
 let best = 0

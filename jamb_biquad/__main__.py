@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CircuitFailure, MeasurementError, distortion, loop, noise, response, tables, transient
+from . import CircuitFailure, MeasurementError, distortion, loop, noise, response, spicelog, tables, transient
 
 # why figures are missing where the circuit, not the input, failed
 missing = []
@@ -87,11 +87,18 @@ def modes(folder):
 
 
 def thd(folder):
-    columns = tables.read(Path(folder) / "tran.txt")
+    figures = {}
     tone = tables.read(Path(folder) / "tone.txt", least_rows=1)
     frequency = float(tables.column(tone, "tone")[0])
-    total, second, third = distortion.thd_pct(tables.scale(columns), tables.column(columns, "v(out)"), frequency, periods=5)
-    return {"thd_pct": total, "hd2_pct": second, "hd3_pct": third, "tone_mhz": frequency / 1e6}
+    sweep = _ac(folder, "ac.txt")
+    columns = tables.read(Path(folder) / "tran.txt")
+    with figures_of("THD"):
+        peak = response.peak_sample(*sweep)
+        if abs(frequency / peak - 1) > 1e-6:
+            raise MeasurementError(f"the tone ({frequency:.6g} Hz) is not the peak of the .ac record ({peak:.6g} Hz)")
+        total, second, third = distortion.thd_pct(tables.scale(columns), tables.column(columns, "v(out)"), frequency, periods=5)
+        figures = {"thd_pct": total, "hd2_pct": second, "hd3_pct": third, "tone_mhz": frequency / 1e6}
+    return figures
 
 
 def step(folder):
@@ -103,15 +110,33 @@ def step(folder):
     return {"decay_ratio": ratio}
 
 
+LEVEL_TOLERANCE = 10e-3
+
+
 def startup(folder):
     columns = tables.read(Path(folder) / "startup.txt")
     time = tables.scale(columns)
+    levels = tables.read(Path(folder) / "operating_point.txt", least_rows=1)
+    figures = {}
+    away = {}
+    for name, node in (("out", "v(out)"), ("z2", "v(xdut.xv2.z)")):
+        final = transient.final_level(time, tables.column(columns, node), 1e-6)
+        away[name] = final - float(tables.column(levels, node)[0])
+        figures[f"{name}_from_op_mv"] = away[name] * 1e3
     z2 = tables.column(columns, "v(xdut.xv2.z)")
     moving = transient.still_moving(time, z2, 1e-6)
-    if moving > 2e-3:
-        raise CircuitFailure(f"z2 still moves {moving * 1e3:.3g} mV over the last microsecond")
-    settle = transient.settle_time(time, tables.column(columns, "v(out)"), band=20e-3, window=1e-6, quiet=2e-3)
-    return {"settle_us": settle * 1e6, "z2_tail_mv": moving * 1e3}
+    figures["z2_tail_mv"] = moving * 1e3
+
+    with figures_of("settling time"):
+        if moving > 2e-3:
+            raise CircuitFailure(f"z2 still moves {moving * 1e3:.3g} mV over the last microsecond")
+        for name, distance in away.items():
+            if abs(distance) > LEVEL_TOLERANCE:
+                raise CircuitFailure(f"{name} ends {distance * 1e3:.4g} mV away from the operating point of the "
+                                     "same codes, so the start latched elsewhere")
+        settle = transient.settle_time(time, tables.column(columns, "v(out)"), band=20e-3, window=1e-6, quiet=2e-3)
+        figures["settle_us"] = settle * 1e6
+    return figures
 
 
 def noise_bench(folder):
@@ -130,11 +155,20 @@ def noise_bench(folder):
 
 
 def ccva_loop(folder):
-    frequency, driver_voltage = _ac(folder, "voltage.txt", "v(w)")
-    _, load_voltage = _ac(folder, "voltage.txt", "v(wc)")
-    _, driver_current = _ac(folder, "current.txt", "i(vprobe)")
-    margin, crossing = loop.phase_margin(frequency, loop.loop_gain(driver_voltage, load_voltage, driver_current))
-    return {"phase_margin_deg": margin, "unity_gain_mhz": crossing / 1e6}
+    figures, margins = {}, {}
+    for probe in (1, 2):
+        with figures_of(f"loop gain of VDGA{probe}'s CCVA"):
+            frequency, driver_voltage = _ac(folder, f"voltage{probe}.txt", f"v(xdut.w{probe})")
+            _, load_voltage = _ac(folder, f"voltage{probe}.txt", f"v(xdut.wf{probe})")
+            _, driver_current = _ac(folder, f"current{probe}.txt", f"i(vprobe{probe})")
+            gain = loop.loop_gain(driver_voltage, load_voltage, driver_current)
+            margins[probe], crossing = loop.phase_margin(frequency, gain)
+            figures[f"phase_margin_vdga{probe}_deg"] = margins[probe]
+            figures[f"unity_gain_vdga{probe}_mhz"] = crossing / 1e6
+    # the row takes the worse loop, and has no figure unless both were measured
+    if len(margins) == 2:
+        figures["phase_margin_deg"] = min(margins.values())
+    return figures
 
 
 CAPACITOR = 4e-12
@@ -155,8 +189,31 @@ def ccva_w(folder):
     return figures
 
 
+def printed(folder):
+    """Figures that the deck wrote to figures.txt rather than printed, so they pass the log's check first."""
+    path = Path(folder) / "figures.txt"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if not equals or not name.strip().isidentifier() or number is None or not np.isfinite(number):
+            raise MeasurementError(f"{path}: '{line.strip()}' is not 'name = number'")
+        figures[name.strip()] = number
+    if not figures:
+        raise MeasurementError(f"{path} holds no figure")
+    return figures
+
+
 BENCHES = {"tune": tune, "sweep": sweep, "q2": q2, "modes": modes, "thd": thd, "step": step,
-           "startup": startup, "noise": noise_bench, "ccva_loop": ccva_loop, "ccva_w": ccva_w}
+           "startup": startup, "noise": noise_bench, "ccva_loop": ccva_loop, "ccva_w": ccva_w,
+           "printed": printed}
 
 
 def main(argv):
@@ -166,6 +223,7 @@ def main(argv):
     try:
         with figures_of("figures of this bench"):
             figures = {}
+            spicelog.check_operating_point(argv[1])
             figures = BENCHES[argv[0]](argv[1])
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)

@@ -20,19 +20,29 @@ def loop_gain(driver_voltage, load_voltage, driver_current):
 
 
 def phase_margin(frequency, gain):
-    """(phase margin in degrees, unity-gain frequency) of a loop gain positive at low frequency."""
+    """(phase margin in degrees, unity-gain frequency) at the last fall of |T| through unity.
+
+    Probed in place, the filter's outer loop holds w at low frequency, so T is small there and
+    rises to a peak before it falls as the CCVA's own loop. The margin is read where T falls
+    through unity for the last time, and a loop that does not lag there is refused.
+    """
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
-    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+    if len(frequency) < 3 or len(gain) != len(frequency) or np.any(np.diff(frequency) <= 0):
         raise MeasurementError("the loop gain needs three or more rising frequencies")
-    if np.real(gain[0]) <= 0 or abs(gain[0]) <= 1:
-        raise CircuitFailure(f"the loop gain at {frequency[0]:.3g} Hz is {gain[0]:.3g}, not a negative-feedback loop above unity")
+    if not np.all(np.isfinite(gain)):
+        raise MeasurementError("the loop gain holds a value that is not finite")
     magnitude = np.abs(gain)
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
+    above = np.nonzero(magnitude >= 1)[0]
+    if len(above) == 0:
+        raise CircuitFailure("the loop gain never reaches unity inside the sweep")
+    k = above[-1] + 1
+    if k == len(frequency):
         raise CircuitFailure("the loop gain does not fall below unity inside the sweep")
-    k = below[0]
     share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     crossing = np.exp(np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1])))
-    phase = np.unwrap(np.angle(gain[:k + 1]))
-    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return float(180 + np.degrees(angle)), float(crossing)
+    phase = np.unwrap(np.angle(gain[k - 1:k + 1]))
+    angle = np.angle(np.exp(1j * (phase[0] + share * (phase[1] - phase[0]))), deg=True)
+    if angle > 0:
+        raise CircuitFailure(f"the loop gain leads by {angle:.3g} deg where it falls through unity, "
+                             "so it is not a stable negative-feedback loop")
+    return float(180 + angle), float(crossing)

@@ -44,6 +44,17 @@ def bandpass(frequency, response):
     return f0, f0 / (10 ** high - 10 ** low)
 
 
+def peak_sample(frequency, response):
+    """Frequency of the largest sample of a sweep, which must lie inside it."""
+    frequency, magnitude = np.asarray(frequency, float), np.abs(np.asarray(response))
+    if len(frequency) < 3 or len(magnitude) != len(frequency) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("a sweep needs three or more rising frequencies")
+    peak = int(np.argmax(magnitude))
+    if peak in (0, len(magnitude) - 1):
+        raise CircuitFailure(f"the response peaks at the edge of the sweep ({frequency[peak]:.4g} Hz)")
+    return float(frequency[peak])
+
+
 def least_step_pct(f0s):
     """Smallest rise from each code to the next, in percent; negative where f0 falls."""
     f0s = np.asarray(f0s, float)

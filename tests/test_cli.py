@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from biquads import responses, write_table
+from test_loop import probe_runs
 from jamb_biquad import __main__ as cli
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(autouse=True)
@@ -10,11 +15,16 @@ def fresh():
     cli.missing.clear()
 
 
+def clean_log(path):
+    (path / "run.log").write_text((CASES / "op_clean.log").read_text())
+
+
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().splitlines())}
 
 
 def q2_folder(path, top_f0=30e6):
+    clean_log(path)
     frequency = np.geomspace(1e5, 1e9, 400)
     _, bp, _ = responses(frequency, 11e6, 2.0, gains=(1, 2, 1))
     write_table(path / "bp.txt", frequency, {"v(out)": bp, "v(vcm)": 0.02 * bp, "v(xdut.w2)": bp})
@@ -47,6 +57,7 @@ def test_garbled_input_fails(tmp_path, capsys):
 
 
 def test_missing_input_fails(tmp_path):
+    clean_log(tmp_path)
     assert cli.main(["tune", str(tmp_path)]) == 1
 
 
@@ -54,19 +65,191 @@ def test_unknown_bench_fails(tmp_path):
     assert cli.main(["nobench", str(tmp_path)]) == 2
 
 
-def test_startup_still_moving_gives_no_settling_time(tmp_path, capsys):
+def test_missing_log_fails(tmp_path):
+    q2_folder(tmp_path)
+    (tmp_path / "run.log").unlink()
+    assert cli.main(["q2", str(tmp_path)]) == 1
+
+
+def test_operating_point_fallback_leaves_every_figure_out(tmp_path, capsys):
+    q2_folder(tmp_path)
+    (tmp_path / "run.log").write_text((CASES / "op_fallback.log").read_text())
+    assert cli.main(["q2", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert captured.out.strip() == ""
+    assert "not a DC solution" in captured.err
+
+
+# figures that a deck writes to figures.txt
+
+def test_printed_figures_pass_a_clean_log(tmp_path, capsys):
+    clean_log(tmp_path)
+    (tmp_path / "figures.txt").write_text("dc_gain_db = -2.4755800000e-01\ntail_min_pct_80u = 99.039\n")
+    assert cli.main(["printed", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found == {"dc_gain_db": pytest.approx(-0.247558), "tail_min_pct_80u": pytest.approx(99.039)}
+
+
+def test_printed_figures_are_left_out_after_a_fallback(tmp_path, capsys):
+    (tmp_path / "run.log").write_text((CASES / "op_fallback.log").read_text())
+    (tmp_path / "figures.txt").write_text("sink_margin_mv = 270.78\n")
+    assert cli.main(["printed", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "sink_margin_mv" not in captured.out
+    assert "source stepping failed" in captured.err
+
+
+@pytest.mark.parametrize("text", ["", "dc_gain_db = \n", "dc_gain_db -0.25\n", "dc_gain_db = nan\n",
+                                  "v(out) = 0.7\n"])
+def test_garbled_printed_figures_fail(tmp_path, text):
+    clean_log(tmp_path)
+    (tmp_path / "figures.txt").write_text(text)
+    assert cli.main(["printed", str(tmp_path)]) == 1
+
+
+def test_missing_printed_figures_fail(tmp_path):
+    clean_log(tmp_path)
+    assert cli.main(["printed", str(tmp_path)]) == 1
+
+
+# startup
+
+def startup_folder(path, out, z2, levels=None):
+    clean_log(path)
     time = np.linspace(0, 15e-6, 15001)
-    moving = 1.6 + 0.5 * np.sin(2 * np.pi * 20e6 * time)
-    write_table(tmp_path / "startup.txt", time, {"v(out)": moving - 0.9, "v(xdut.xv2.z)": moving})
+    write_table(path / "startup.txt", time, {"v(out)": out(time), "v(xdut.xv2.z)": z2(time)})
+    if levels is not None:
+        write_table(path / "operating_point.txt", [0.0], {"v(out)": [levels[0]], "v(xdut.xv2.z)": [levels[1]]})
+
+
+def test_startup_known_answer(tmp_path, capsys):
+    startup_folder(tmp_path, lambda t: 0.75 - 0.5 * np.exp(-t / 1e-6), lambda t: np.full_like(t, 1.65), (0.75, 1.65))
+    assert cli.main(["startup", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["settle_us"] == pytest.approx(np.log(25), rel=1e-3)
+    assert found["out_from_op_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_startup_still_moving_gives_no_settling_time(tmp_path, capsys):
+    moving = lambda t: 1.6 + 0.5 * np.sin(2 * np.pi * 20e6 * t)
+    startup_folder(tmp_path, lambda t: moving(t) - 0.9, moving, (0.7, 1.6))
     assert cli.main(["startup", str(tmp_path)]) == 0
     captured = capsys.readouterr()
     assert "settle_us" not in captured.out
     assert "still moves" in captured.err
 
 
-def test_startup_known_answer(tmp_path, capsys):
-    time = np.linspace(0, 15e-6, 15001)
-    out = 0.75 - 0.5 * np.exp(-time / 1e-6)
-    write_table(tmp_path / "startup.txt", time, {"v(out)": out, "v(xdut.xv2.z)": np.full_like(time, 1.65)})
+def test_latched_start_gives_no_settling_time(tmp_path, capsys):
+    # ramps to 2.45 V and stays there, while the operating point of the same codes is 0.6 V
+    latched = lambda t: 2.45 * np.clip(t / 1e-6, 0, 1)
+    startup_folder(tmp_path, latched, lambda t: np.full_like(t, 1.65), (0.6, 1.65))
     assert cli.main(["startup", str(tmp_path)]) == 0
-    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(np.log(25), rel=1e-3)
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert "settle_us" not in found
+    assert found["out_from_op_mv"] == pytest.approx(1850, rel=1e-3)
+    assert "latched" in captured.err
+
+
+def test_start_with_z2_off_its_operating_point_gives_no_settling_time(tmp_path, capsys):
+    startup_folder(tmp_path, lambda t: np.full_like(t, 0.75), lambda t: np.full_like(t, 1.62), (0.75, 1.65))
+    assert cli.main(["startup", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert "settle_us" not in found
+    assert found["z2_from_op_mv"] == pytest.approx(-30, rel=1e-3)
+
+
+def test_startup_without_operating_point_fails(tmp_path):
+    startup_folder(tmp_path, lambda t: np.full_like(t, 0.75), lambda t: np.full_like(t, 1.65))
+    assert cli.main(["startup", str(tmp_path)]) == 1
+
+
+def test_startup_with_garbled_operating_point_fails(tmp_path):
+    startup_folder(tmp_path, lambda t: np.full_like(t, 0.75), lambda t: np.full_like(t, 1.65))
+    (tmp_path / "operating_point.txt").write_text("v(out) v(xdut.xv2.z)\n0.75\n")
+    assert cli.main(["startup", str(tmp_path)]) == 1
+
+
+# ccva_loop: the worse of the two loops
+
+def ccva_folder(path, poles):
+    clean_log(path)
+    frequency = np.geomspace(1e6, 1e10, 161)
+    for probe, pole in zip((1, 2), poles):
+        driver_voltage, load_voltage, driver_current, _ = probe_runs(frequency, 1e-3, 500e3, 0.3e-12, 0.06e-12,
+                                                                     extra_pole=pole)
+        write_table(path / f"voltage{probe}.txt", frequency,
+                    {f"v(xdut.w{probe})": driver_voltage, f"v(xdut.wf{probe})": load_voltage})
+        write_table(path / f"current{probe}.txt", frequency, {f"i(vprobe{probe})": driver_current})
+
+
+UNITY = 1e-3 / (2 * np.pi * 0.36e-12)
+
+
+@pytest.mark.parametrize("poles, worse", [((UNITY, None), "vdga1"), ((None, UNITY), "vdga2")])
+def test_ccva_loop_takes_the_worse_loop(tmp_path, capsys, poles, worse):
+    ccva_folder(tmp_path, poles)
+    assert cli.main(["ccva_loop", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["phase_margin_deg"] == found[f"phase_margin_{worse}_deg"]
+    assert 45 < found["phase_margin_deg"] < 60
+    other = "vdga2" if worse == "vdga1" else "vdga1"
+    assert found[f"phase_margin_{other}_deg"] == pytest.approx(90, abs=1.5)
+
+
+def test_ccva_loop_with_one_loop_unmeasured_has_no_worst(tmp_path, capsys):
+    ccva_folder(tmp_path, (None, None))
+    columns = (tmp_path / "current2.txt").read_text().splitlines()
+    # the second loop's current run ends below its crossing
+    (tmp_path / "current2.txt").write_text("\n".join(columns[:40]) + "\n")
+    (tmp_path / "voltage2.txt").write_text("\n".join((tmp_path / "voltage2.txt").read_text().splitlines()[:40]) + "\n")
+    assert cli.main(["ccva_loop", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert "phase_margin_deg" not in found
+    assert "phase_margin_vdga2_deg" not in found
+    assert found["phase_margin_vdga1_deg"] == pytest.approx(90, abs=1.5)
+    assert "VDGA2" in captured.err
+
+
+def test_ccva_loop_with_a_missing_run_fails(tmp_path):
+    ccva_folder(tmp_path, (None, None))
+    (tmp_path / "current1.txt").unlink()
+    assert cli.main(["ccva_loop", str(tmp_path)]) == 1
+
+
+# thd: the tone must be an inner peak of the .ac record
+
+def thd_folder(path, peak_f0=10.7e6, tone=None):
+    clean_log(path)
+    frequency = np.geomspace(1e6, 1e8, 401)
+    _, bp, _ = responses(frequency, peak_f0, 1.0)
+    write_table(path / "ac.txt", frequency, {"v(out)": bp})
+    centre = frequency[np.argmax(np.abs(bp))] if tone is None else tone
+    (path / "tone.txt").write_text(f"tone\n{float(centre):.10e}\n")
+    time = np.linspace(0, 15 / centre, 15 * 256 + 1)
+    angle = 2 * np.pi * centre * time
+    signal = 1.0 + 0.05 * (np.sin(angle) + 0.004 * np.sin(2 * angle) + 0.003 * np.cos(3 * angle))
+    write_table(path / "tran.txt", time, {"v(out)": signal})
+
+
+def test_thd_known_answer(tmp_path, capsys):
+    thd_folder(tmp_path)
+    assert cli.main(["thd", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["hd2_pct"] == pytest.approx(0.4, abs=0.01)
+    assert found["hd3_pct"] == pytest.approx(0.3, abs=0.01)
+    assert found["thd_pct"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_thd_with_the_peak_at_the_sweep_edge_is_left_out(tmp_path, capsys):
+    thd_folder(tmp_path, peak_f0=500e6)
+    assert cli.main(["thd", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "thd_pct" not in captured.out
+    assert "edge of the sweep" in captured.err
+
+
+def test_thd_tone_off_the_peak_fails(tmp_path):
+    thd_folder(tmp_path, tone=9e6)
+    assert cli.main(["thd", str(tmp_path)]) == 1

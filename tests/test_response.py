@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from biquads import responses
-from jamb_biquad import MeasurementError, response
+from jamb_biquad import CircuitFailure, MeasurementError, response
 
 
 def sweep(low=1e5, high=1e9, points=400):
@@ -44,6 +44,27 @@ def test_bandpass_falling_axis_fails():
     _, bp, _ = responses(frequency, 10e6, 1.0)
     with pytest.raises(MeasurementError):
         response.bandpass(frequency, bp)
+
+
+def test_peak_sample_known_answer():
+    frequency = sweep(1e6, 1e8, 401)
+    _, bp, _ = responses(frequency, 10.7e6, 1.0)
+    assert response.peak_sample(frequency, bp) == pytest.approx(10.7e6, rel=0.006)
+
+
+@pytest.mark.parametrize("f0", [0.5e6, 300e6])
+def test_peak_sample_at_either_edge_fails(f0):
+    frequency = sweep(1e6, 1e8, 401)
+    _, bp, _ = responses(frequency, f0, 1.0)
+    with pytest.raises(CircuitFailure, match="edge"):
+        response.peak_sample(frequency, bp)
+
+
+def test_peak_sample_of_a_garbled_sweep_fails():
+    frequency = sweep(1e6, 1e8, 401)
+    _, bp, _ = responses(frequency, 10e6, 1.0)
+    with pytest.raises(MeasurementError):
+        response.peak_sample(frequency[::-1], bp)
 
 
 def test_least_step_in_both_orders():

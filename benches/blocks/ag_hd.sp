@@ -29,7 +29,7 @@ let h3 = sqrt(mean(y * cos(3 * w * t))^2 + mean(y * sin(3 * w * t))^2)
 let hd2_pct = 100 * h2 / h1
 let hd3_pct = 100 * h3 / h1
 let gm_tone_ms = 2 * h1 / 0.05 * 1e3
-print hd2_pct hd3_pct gm_tone_ms
+print hd2_pct hd3_pct gm_tone_ms >> figures.txt
 fourier 1meg i(vout)
 .endc
 .end

@@ -18,19 +18,19 @@ save i(vout)
 * r_z from the in-phase current at 1 kHz
 ac lin 1 1k 1k
 let rz_15u_kohm = -1 / real(i(vout)) / 1e3
-print rz_15u_kohm
+print rz_15u_kohm >> figures.txt
 alter iib dc = 80u
 ac lin 1 1k 1k
 let rz_80u_kohm = -1 / real(i(vout)) / 1e3
-print rz_80u_kohm
+print rz_80u_kohm >> figures.txt
 
 * switched-off unit
 alter iib dc = 0
 ac lin 1 1k 1k
 let rz_off_mohm = -1 / real(i(vout)) / 1e6
-print rz_off_mohm
+print rz_off_mohm >> figures.txt
 op
 let iout_off_na = abs(i(vout)) * 1e9
-print iout_off_na
+print iout_off_na >> figures.txt
 .endc
 .end

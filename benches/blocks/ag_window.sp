@@ -27,7 +27,7 @@ let vov_n = v(inp) - v(xdut.sna) - @m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vt
 let vdsat_n = @m.xdut.xmn8.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let headroom_p_v = vov_p + vdsat_p
 let headroom_stack_v = vov_n + vdsat_n + vov_p + vdsat_p
-print headroom_p_v headroom_stack_v
+print headroom_p_v headroom_stack_v >> figures.txt
 let vlo = v(cms) - 0.15
 let vhi = v(cms) + 0.15
 set lo = "$&vlo"
@@ -46,7 +46,7 @@ foreach current 80u 100u 150u
   let tmin = (t12 + t34 - abs(t12 - t34)) / 2
   let nominal = $current
   let pct = 100 * tmin / nominal
-  echo "tail_min_pct_$current = $&pct"
+  echo "tail_min_pct_$current = $&pct" >> figures.txt
 end
 .endc
 .end

@@ -121,7 +121,7 @@ save i(vmba1) i(vmba2) i(vmh1) i(vml1) i(vmh2) i(vml2) i(vmhx1) i(vmlx1) i(vmhx2
 op
 let iba1_code0_ua = i(vmba1)*1e6
 let iba2_code0_ua = i(vmba2)*1e6
-print iba1_code0_ua iba2_code0_ua
+print iba1_code0_ua iba2_code0_ua >> figures.txt
 
 * f0 code 15
 alterparam f0b0=1
@@ -143,13 +143,13 @@ let ilx2_ua = i(vmlx2)*1e6
 let ibuf_ua = i(vmbuf)*1e6
 let hl1_ratio = i(vmh1)/i(vml1)
 let hl2_ratio = i(vmh2)/i(vml2)
-print iba1_code15_ua iba2_code15_ua ih1_ua il1_ua ih2_ua il2_ua
-print ihx1_ua ihx2_ua ilx1_ua ilx2_ua ibuf_ua hl1_ratio hl2_ratio
+print iba1_code15_ua iba2_code15_ua ih1_ua il1_ua ih2_ua il2_ua >> figures.txt
+print ihx1_ua ihx2_ua ilx1_ua ilx2_ua ibuf_ua hl1_ratio hl2_ratio >> figures.txt
 let iup_ua = i(vmup)*1e6
 let ign_ua = i(vmgn)*1e6
 let igp_ua = -i(vmgp)*1e6
 let isink_ua = -i(vmsink)*1e6
-print iup_ua ign_ua igp_ua isink_ua
+print iup_ua ign_ua igp_ua isink_ua >> figures.txt
 
 * top codes: qh 15, ql 15
 alterparam qhb0=1
@@ -165,7 +165,7 @@ let iout = i(vmba1)+i(vmba2)+i(vmh1)+i(vml1)+i(vmh2)+i(vml2)+i(vmhx1)+i(vmlx1)+i
 let overhead_ma = (i(vmvdd)+i(vmiref)-iout)*1e3
 let ihx1_top_ua = i(vmhx1)*1e6
 let ilx1_top_ua = i(vmlx1)*1e6
-print overhead_ma ihx1_top_ua ilx1_top_ua
+print overhead_ma ihx1_top_ua ilx1_top_ua >> figures.txt
 
 * compliance of every output at the top codes, against nominal
 dc vout 0.6 1.5 0.01
@@ -193,7 +193,7 @@ if err > worst
   let worst = err
 end
 let compliance_err_pct = worst
-print compliance_err_pct
+print compliance_err_pct >> figures.txt
 
 dc vout 0.6 1.4 0.01
 let worst = 0
@@ -220,6 +220,6 @@ if err > worst
   let worst = err
 end
 let compliance_err_1v4_pct = worst
-print compliance_err_1v4_pct
+print compliance_err_1v4_pct >> figures.txt
 .endc
 .end

@@ -117,6 +117,6 @@ foreach out lba1 lba2 lh1 ll1 lh2 ll2 lhx1 llx1 lhx2 llx2 lbuf
 end
 let noise_term_min = $least
 let noise_bad_terms = $bad
-print noise_term_min noise_bad_terms
+print noise_term_min noise_bad_terms >> figures.txt
 .endc
 .end

@@ -27,6 +27,6 @@ let h3 = sqrt(mean(x * cos(3 * w * t)) ^ 2 + mean(x * sin(3 * w * t)) ^ 2)
 let h4 = sqrt(mean(x * cos(4 * w * t)) ^ 2 + mean(x * sin(4 * w * t)) ^ 2)
 let h5 = sqrt(mean(x * cos(5 * w * t)) ^ 2 + mean(x * sin(5 * w * t)) ^ 2)
 let thd_pct = 100 * sqrt(h2 ^ 2 + h3 ^ 2 + h4 ^ 2 + h5 ^ 2) / h1
-echo "thd_pct = $&thd_pct"
+echo "thd_pct = $&thd_pct" >> figures.txt
 .endc
 .end
