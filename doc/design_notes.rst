@@ -134,3 +134,63 @@ The planted fault was not caught at first
 Bank compliance read 26 %
    After the f0 lines moved to 6.25 uA steps, bank_dc still held them to 80 uA at the top code.
    The bench now holds them to 100 uA (1.16 %).
+
+CCVA loop probed on a copy
+   ccva_loop built its own CCVA around the probe, with a 20 pF vcm capacitor against the filter's
+   30 pF, and ran only VDGA2. The probe now sits inside the filter across each metal link from w
+   to cell C's input wf, an ideal source in parallel with the link for the voltage injection and a
+   current source on wf for the current injection. The filter's outer loop holds w below f0, so
+   the loop gain in place is small at low frequency and peaks near 100 MHz, and the margin is read
+   where it falls through unity for the last time. The copy gave 76.6 degrees at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - VDGA1, q = 0
+        - VDGA2, q = 7
+      * - tt
+        - 74.1 deg, 620 MHz
+        - 77.2 deg, 508 MHz
+      * - ss_cold
+        - 74.1 deg, 731 MHz
+        - 76.7 deg, 615 MHz
+      * - ff_hot
+        - 75.9 deg, 541 MHz
+        - 79.2 deg, 431 MHz
+
+Step decay read a slow tail as damping
+   At ss_cold the extremes about the record's final level were 2897, -885, 270, -106 and 4.3 uV,
+   because a tail of about -20 uV moved the late crossings, and the ratio read 0.0015. The extremes
+   are now taken about an exponential baseline fitted where the ringing has died out, with a time
+   constant no shorter than the stretch it is extrapolated over. The ratio reads 0.0099 at
+   ss_cold, 0.038 at tt and 0.085 at ff_hot, close to exp(-4 pi / sqrt(4 Q^2 - 1)) of the Q
+   that q2 gives at the top code.
+
+Drive impedance of the step
+   step was run with in1 through 1 mOhm and through 20 Ohm (``signoff sim signoff/biquad.toml
+   step --corner tt,ff_cold,ff_hot --at source_ohm=0.001,20``). in1 drives a gate of cell A, so
+   the source resistance adds no lead to the loop, and the ratio moves by 0.2 % at most.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 1 mOhm
+        - 20 Ohm
+      * - tt
+        - 0.0375
+        - 0.0375
+      * - ff_cold
+        - 0.0526
+        - 0.0528
+      * - ff_hot
+        - 0.0854
+        - 0.0855
+
+Operating point that fell back to a transient one
+   When gmin and source stepping fail, ngspice 45 takes the end of a short transient as the
+   operating point and says so only on stderr ("Warning: source stepping failed", then "Note:
+   Transient op started"). Every bench's post script reads run.log and leaves all its figures
+   out when one of these lines is there. Decks that compute their figures in the control section
+   write them to figures.txt, which the post script prints only after that check.
