@@ -94,7 +94,9 @@ def thd(folder):
     columns = tables.read(Path(folder) / "tran.txt")
     with figures_of("THD"):
         peak = response.peak_sample(*sweep)
-        if abs(frequency / peak - 1) > 1e-6:
+        # the deck echoes the tone to six digits, so it must only be nearer the peak than any other sample
+        nearest = sweep[0][np.argmin(np.abs(np.log(sweep[0] / frequency)))]
+        if nearest != peak:
             raise MeasurementError(f"the tone ({frequency:.6g} Hz) is not the peak of the .ac record ({peak:.6g} Hz)")
         total, second, third = distortion.thd_pct(tables.scale(columns), tables.column(columns, "v(out)"), frequency, periods=5)
         figures = {"thd_pct": total, "hd2_pct": second, "hd3_pct": third, "tone_mhz": frequency / 1e6}

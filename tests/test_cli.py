@@ -226,7 +226,8 @@ def thd_folder(path, peak_f0=10.7e6, tone=None):
     _, bp, _ = responses(frequency, peak_f0, 1.0)
     write_table(path / "ac.txt", frequency, {"v(out)": bp})
     centre = frequency[np.argmax(np.abs(bp))] if tone is None else tone
-    (path / "tone.txt").write_text(f"tone\n{float(centre):.10e}\n")
+    # six digits, as the deck echoes it
+    (path / "tone.txt").write_text(f"tone\n{float(centre):.6g}\n")
     time = np.linspace(0, 15 / centre, 15 * 256 + 1)
     angle = 2 * np.pi * centre * time
     signal = 1.0 + 0.05 * (np.sin(angle) + 0.004 * np.sin(2 * angle) + 0.003 * np.cos(3 * angle))
