@@ -64,7 +64,7 @@ def _extremes(deviation):
 
 
 def tail_baseline(time, signal, fit_from, shortest):
-    """Least-squares c + b exp(-(t - fit_from)/tau) over the record from fit_from, over the whole record.
+    """c + b exp(-(t - fit_from)/tau) fitted to the record from fit_from on, over the whole record.
 
     tau is searched from shortest to a hundred times the fitted span, so the baseline follows a slow
     tail and never the ringing.
@@ -93,7 +93,7 @@ def decay_ratio(time, signal, start, expected_step, count=5):
     The extremes are the largest deviations between successive crossings, counted from the first
     crossing. A first pass about the mean of the record's last tenth gives the half period and the
     decay of the first two extremes; an exponential baseline is then fitted where the ringing has
-    fallen a thousand times below its fifth extreme (or over the record's second half, if later),
+    fallen a thousand times below its fifth extreme (or from the record's second half, if sooner),
     and the extremes are taken again about that baseline. Where the ringing dies out before the
     fifth extreme, the largest deviation left after the last extreme stands in for it.
     """

@@ -254,3 +254,43 @@ def test_thd_with_the_peak_at_the_sweep_edge_is_left_out(tmp_path, capsys):
 def test_thd_tone_off_the_peak_fails(tmp_path):
     thd_folder(tmp_path, tone=9e6)
     assert cli.main(["thd", str(tmp_path)]) == 1
+
+
+# step
+
+def step_folder(path, q=1.44, tail=-20e-6, info="start size\n1e-6 0.01\n"):
+    clean_log(path)
+    time = np.linspace(0, 3e-6, 12001)
+    t = np.clip(time - 1e-6, 0, None)
+    omega = 2 * np.pi * 29e6
+    sigma, omega_d = omega / (2 * q), omega * np.sqrt(1 - 1 / (4 * q * q))
+    ringing = 1 - np.exp(-sigma * t) * (np.cos(omega_d * t) + sigma / omega_d * np.sin(omega_d * t))
+    out = 0.75 + (0.01 * ringing + tail * np.exp(-t / 0.5e-6)) * (time > 1e-6)
+    write_table(path / "step.txt", time, {"v(out)": out})
+    if info is not None:
+        (path / "stepinfo.txt").write_text(info)
+
+
+def test_step_known_answer_with_a_slow_tail(tmp_path, capsys):
+    step_folder(tmp_path)
+    assert cli.main(["step", str(tmp_path)]) == 0
+    expected = np.exp(-4 * np.pi / np.sqrt(4 * 1.44 ** 2 - 1))
+    assert figures(capsys.readouterr().out)["decay_ratio"] == pytest.approx(expected, rel=0.2)
+
+
+def test_step_without_its_setting_fails(tmp_path):
+    step_folder(tmp_path, info=None)
+    assert cli.main(["step", str(tmp_path)]) == 1
+
+
+def test_step_with_a_garbled_setting_fails(tmp_path):
+    step_folder(tmp_path, info="start size\n1e-6\n")
+    assert cli.main(["step", str(tmp_path)]) == 1
+
+
+def test_step_that_does_not_move_leaves_its_figure_out(tmp_path, capsys):
+    step_folder(tmp_path, info="start size\n1e-6 -0.01\n")
+    assert cli.main(["step", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "decay_ratio" not in captured.out
+    assert "moved" in captured.err
