@@ -155,6 +155,12 @@ CCVA loop probed on a copy
       * - ss_cold
         - 74.1 deg, 731 MHz
         - 76.7 deg, 615 MHz
+      * - ss_hot
+        - 73.9 deg, 538 MHz
+        - 77.2 deg, 437 MHz
+      * - ff_cold
+        - 74.5 deg, 748 MHz
+        - 77.5 deg, 619 MHz
       * - ff_hot
         - 75.9 deg, 541 MHz
         - 79.2 deg, 431 MHz
@@ -164,7 +170,7 @@ Step decay read a slow tail as damping
    because a tail of about -20 uV moved the late crossings, and the ratio read 0.0015. The extremes
    are now taken about an exponential baseline fitted where the ringing has died out, with a time
    constant no shorter than the stretch it is extrapolated over. The ratio reads 0.0099 at
-   ss_cold, 0.038 at tt and 0.085 at ff_hot, close to exp(-4 pi / sqrt(4 Q^2 - 1)) of the Q
+   ss_cold, 0.023 at ss_hot, 0.038 at tt, 0.053 at ff_cold and 0.085 at ff_hot, close to exp(-4 pi / sqrt(4 Q^2 - 1)) of the Q
    that q2 gives at the top code.
 
 Drive impedance of the step
