@@ -140,7 +140,7 @@ CCVA loop probed on a copy
    30 pF, and ran only VDGA2. The probe now sits inside the filter across each metal link from w
    to cell C's input wf, an ideal source in parallel with the link for the voltage injection and a
    current source on wf for the current injection. The filter's outer loop holds w below f0, so
-   the loop gain in place is small at low frequency and peaks near 100 MHz, and the margin is read
+   the loop gain in place is small at low frequency and peaks at 60 to 100 MHz, and the margin is read
    where it falls through unity for the last time. The copy gave 76.6 degrees at tt.
 
    .. list-table::
