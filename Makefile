@@ -7,9 +7,9 @@ CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots clean lvs layout layout-plot layout-check signoff-vdga
+.PHONY: all test pytest signoff typical blocks plots clean lvs layout extracted layout-plot layout-check signoff-vdga
 
-all: $(NETLISTS) lvs layout
+all: $(NETLISTS) lvs layout extracted
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -28,6 +28,14 @@ build/lvs/vdga.spice: $(VDGA_PARTS)
 	cat $(VDGA_PARTS) > $@
 
 lvs: build/lvs/vdga.spice $(LVS_LEAVES)
+
+# The filter's benches simulate signoff's own extraction of the drawn VDGA with each device's
+# fingers merged, which keeps every wiring capacitance and runs several times faster.
+extracted: build/extracted/vdga_merged.spice
+
+build/extracted/vdga_merged.spice: build/layout/vdga.mag build/lvs/vdga.spice scripts/merge_fingers.py
+	signoff extract signoff/vdga.toml vdga
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vdga.spice > $@
 
 layout: build/layout/vdga.mag
 
