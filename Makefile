@@ -7,7 +7,7 @@ CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots clean lvs layout extracted layout-plot layout-check signoff-vdga
+.PHONY: all test pytest signoff typical blocks plots crossings clean lvs layout extracted layout-plot layout-check signoff-vdga
 
 all: $(NETLISTS) lvs layout extracted
 
@@ -73,7 +73,7 @@ typical: all
 	signoff sim $(CONFIG) modes tune --corner tt
 
 blocks: all
-	signoff sim $(CONFIG) ag_gm ag_hd bank_dc bank_noise buf_ac buf_thd ccva_w --corner tt
+	signoff sim $(CONFIG) ag_gm ag_hd ag_phase bank_dc bank_noise buf_ac buf_thd ccva_w lead --corner tt
 	signoff sim $(CONFIG) ag_rz --corner tt
 	signoff sim $(CONFIG) ag_rz --corner ss_hot
 	signoff sim $(CONFIG) ag_window --corner ss_cold
@@ -81,6 +81,16 @@ blocks: all
 plots: all
 	signoff sim $(CONFIG) modes --corner tt
 	$(PYTHON) scripts/plot_modes.py build/signoff/biquad.sim.modes/spec/modes/tt doc/modes_tt.png
+
+# crossings of the operating ranges, outside CI: the shortest bench of each block and the
+# filter's q2 (30 samples), tune and thd
+CROSSING_BENCHES := ag_window bank_dc buf_ac ccva_w lead q2 tune thd
+crossings: all
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_hot --at vdd=3.6 --out build/crossings/ss_3v6
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ff_cold,ff_hot --at vdd=3.0 --out build/crossings/ff_3v0
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc --out build/crossings/passives
+	signoff sim signoff/vdga.toml vdga_phase --corner ss_cold,ss_hot --at vdd=3.6 --out build/crossings/vdga_ss_3v6
+	signoff sim signoff/vdga.toml vdga_phase --corner ff_cold,ff_hot --at vdd=3.0 --out build/crossings/vdga_ff_3v0
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ devs = [
  ('MN7','n', -600, 480, 48, 2, 1, 'ib','ib','vss','vss', 'n diode for IB, long L for tail matching'),
  ('MN8','n', -280, 480, 48, 2, 1, 'sna','ib','vss','vss', 'tail a, IB'),
  ('MN9','n',  480, 480, 48, 2, 1, 'snb','ib','vss','vss', 'tail b, IB'),
- ('MN10','n',-900, 480, 12, 2, 1, 'vpb','ib','vss','vss', 'IB/4 into the p reference'),
+ ('MN10','n',-900, 480, 24, 4, 1, 'vpb','ib','vss','vss', 'IB/4 into the p reference, four times the area for the tails\' match'),
 ]
 pins = {'n': {'D':(20,-30),'G':(-20,0),'S':(20,30),'B':(20,0)},
         'p': {'D':(20,30),'G':(-20,0),'S':(20,-30),'B':(20,0)}}

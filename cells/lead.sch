@@ -30,9 +30,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=top}
 T {triode lead, about 300 ohm, r = c_w / (gmc c)} 60 -210 0 0 0.2 0.2 {}
-T {n-well on vcm, never on z} 60 -190 0 0 0.2 0.2 {}
+T {n-well on the top plate, so the body follows z and only i r reaches it} 60 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MN1
 W=0.42
 L=20
@@ -125,3 +125,10 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=l119 sig_type=std_logic lab=glead}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {feed, five 0.42/20 devices in triode with their gates on vdd, about 1 megohm,} 60 90 0 0 0.2 0.2 {}
 T {puts the bootstrap corner near 1 mhz; the model ends at l = 20} 60 110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 -200 0 0 {name=C1
+m=1
+value=50f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 300 -230 0 1 {name=l200 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 300 -170 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {junction of the lead's n-well to the substrate, about 400 um2, left out of lvs} 330 -210 0 0 0.2 0.2 {}

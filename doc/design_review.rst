@@ -3,8 +3,9 @@ Design review
 
 The plan of the filter was reviewed against the requirements before any circuit was drawn. Each
 finding below is a failing case that was worked through by hand, with the fix taken into the plan
-and the test or run that shows it. R1 to R13 come from the first review and S1 and S2 from a second
-one. A finding whose test does not exist yet says so, and the part stands on the pending list.
+and the test or run that shows it. R1 to R13 come from the first review, S1 and S2 from a second
+one, and R14 to R26 from the review of the first circuit, of the lead that answers it, and two
+trials that followed. A finding whose test does not exist yet says so, and the part stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,9 @@ one. A finding whose test does not exist yet says so, and the part stands on the
      - Every deck under benches/ ties in2 and in3 as in use. Outside CI, q2 at tt with the
        driven input through 0 Ohm and 20 Ohm (``signoff sim signoff/biquad.toml q2 --corner tt
        --at source_ohm=0.001,20``) gave Q 2.015 and 1.994 at the 10 MHz code and 2.016 and 1.965 at
-       the top code. The same run of step is not done yet (pending).
+       the top code with the first circuit. step with in1 through 1 mOhm and 20 Ohm
+       (``--at source_ohm=0.001,20``) reads the same decay to 0.2 % at tt, ff_cold and ff_hot;
+       step drives in1, a gate, so the capacitor inputs' drive is covered by q2 alone.
    * - R4
      - ss, -40 C, 3.0 V: the Arbel-Goldminz stack of two thresholds, two overdrives and two tail
        saturation voltages does not fit, and the p tail enters triode.
@@ -126,3 +129,91 @@ one. A finding whose test does not exist yet says so, and the part stands on the
      - q2 prints Q at the top f0 code beside the 10 MHz code, held by the project's own row
        q2_top at every corner. The row is missed at ss_cold (1.44) and ff_hot (2.61) and stands on
        the pending list, because the resistor's corner and temperature do not follow gmC.
+   * - R14
+     - Q at the Q = 2 code leaves its window under mismatch at ss_cold and ff_hot, because the
+       res_high_po lead follows the resistor corner while gmC follows process and temperature.
+     - high
+     - A triode p lead between z and the top plate, its gate set by a replica in lead_bias that
+       carries a bank current, fed through a high impedance and bootstrapped to z. The bank's
+       units and the cells' IB/4 mirror were enlarged, and the Q code table retrimmed on the
+       extracted VDGAs.
+     - q2 with 30 samples at every corner (q2_mismatch) and q2_top at every corner in CI; the
+       crossings, recorded in the design notes. Both rows stand on the pending list with their
+       best figures and three recorded attempts.
+   * - R15
+     - Isolated wells missing from the schematic: the n pairs' p-wells on their tails, the
+       follower's p-well on out, the w clamp's n device in a p-well on w.
+     - medium
+     - Every well off a rail carries its junction in the schematic as an estimated capacitor,
+       left out of LVS by xschem's lvs_ignore. Both clamp devices now have their bodies on the
+       rails, and no well sits on w or z.
+     - ccva_w with the junctions; q2 and tune on the extracted VDGAs, whose wells Magic
+       extracts.
+   * - R16
+     - A start that ramps to a rail and stays there passes the start-up row.
+     - medium
+     - startup compares the final level with the operating point of the same codes and leaves
+       out the settling time when they differ by more than 10 mV.
+     - pytest case of a latched start; startup at five corners.
+   * - R17
+     - A slow tail under the ringing makes the step read a smaller decay than Q gives.
+     - medium
+     - The extremes are taken about a fitted exponential baseline.
+     - pytest case of a Q = 1.44 step with a slow tail, within 20 % of exp(-4 pi / sqrt(4 Q^2 -
+       1)); step at five corners.
+   * - R18
+     - ccva_loop probes a copy of the CCVA and only VDGA2's loop.
+     - medium
+     - Cell C's feedback leaves each VDGA on wf and returns on a metal link in biquad, across
+       which the bench injects in place, for VDGA1 at q = 0 and VDGA2 at q = 7; the row takes the
+       worse.
+     - ccva_loop at five corners; pytest cases of the worse of two in both orders.
+   * - R19
+     - A THD tone at the sweep's edge, and an operating point that fell back to a transient one,
+       pass unnoticed.
+     - low
+     - The THD measurement fails at an edge peak; every bench's log is checked for the fallback.
+     - pytest cases with the peak at the edge and with a fallback log.
+   * - R20
+     - A fixed-gate triode lead distorts with the z swing.
+     - high
+     - The gate is fed through five 0.42/20 nfets in triode (about 1 MOhm) and not decoupled,
+       so it rides on z. The lead's n-well sits on the top plate rather than on vcm, so the body
+       term is gone as well.
+     - thd at five corners and at the crossings; the lead bench prints the conductance change
+       over z +- 70 mV with the gate moved and the n-well held.
+   * - R21
+     - lead_bias's replica current collapses at ss, -40 C and 3.0 V.
+     - high
+     - A wide uncascoded sink (320/8) at 0.23 V, the diode of the same size.
+     - Project row lead_replica at ss_cold (lead bench, at least 97 %).
+   * - R22
+     - The lead's capacitance takes most of the f0 margin.
+     - high
+     - Bootstrapped gate, the lead narrowed to what the extracted loop needs, IU raised by 10 %.
+     - tune at five corners on the extracted VDGAs.
+   * - R23
+     - Shrinking w alone cannot cancel the MIM-corner residual at the top code.
+     - medium
+     - The lag is budgeted by its parts: ccva_w (w nodes), ag_phase (cells A and B), and the
+       extraction's z and w capacitance.
+     - ag_phase and ccva_w at tt; q2_top at five corners, pending with its analysis.
+   * - R24
+     - The Q mismatch budget names no dominant term.
+     - medium
+     - sigma(Q) split by block with mult, recorded in the design notes; the largest terms
+       enlarged.
+     - q2 with 30 samples at every corner.
+   * - R25
+     - Trial of the bootstrapped lead: q2_top met nominally, one of 30 samples out at ss_cold.
+     - measured
+     - Taken into the design as R20 to R22 say; the replica stays at vcm, since a replica whose
+       source sat on z loaded the integrator (design notes, first lead attempt).
+     - As R14.
+   * - R26
+     - Where Q's mismatch comes from, measured with mult.
+     - measured
+     - With the tracking lead cell A weighs 14 % of the variance, the bank 47 % and the CCVA
+       cells 37 %; the bank's units and the cells' IB/4 device were enlarged.
+     - As R24.
+

@@ -38,7 +38,9 @@ op
 let replica_pct = 100 * @m.xlead_bias.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id] / i(vilb)
 let r_ohm = 5e-3 / abs(i(vtop))
 let glead_v = v(glead_ref)
-print replica_pct r_ohm glead_v
+print replica_pct > figures.txt
+print r_ohm >> figures.txt
+print glead_v >> figures.txt
 set r_mid = "$&r_ohm"
 
 * conductance over z +- 70 mV, gate moved with z, n-well held on vcm
@@ -50,13 +52,14 @@ alterparam zshift = -0.07
 reset
 op
 let g_change_pct = 100 * (abs(i(vtop)) / abs($r_up) - 1)
-print g_change_pct
+print g_change_pct >> figures.txt
 
 alterparam zshift = 0
 reset
 ac lin 1 100k 100k
 let gm_ms = real(i(vout)) * 1e3
 let r_gmc = $r_mid * gm_ms / 1e3
-print gm_ms r_gmc
+print gm_ms >> figures.txt
+print r_gmc >> figures.txt
 .endc
 .end
