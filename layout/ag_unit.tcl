@@ -252,38 +252,50 @@ proc iso_well {dev ytrack} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# a horizontal M2 track per net, at the y given in tracks, over the span of its vias
-proc channel {tracks} {
+# a horizontal M2 track per net, at the y given in tracks, over the span of its vias;
+# the nets in narrow carry little current and take 0.2 um
+proc channel {tracks {narrow {}}} {
     global track_span
     dict for {net y} $tracks {
         set key [grid $y]
         if {![info exists track_span($key)]} continue
         lassign $track_span($key) lo hi
-        hwire m2 $y [expr {$lo - 0.4}] [expr {$hi + 0.4}] 0.32
+        set width [expr {[lsearch -exact $narrow $net] >= 0 ? 0.2 : 0.32}]
+        hwire m2 $y [expr {$lo - 0.19}] [expr {$hi + 0.19}] $width
     }
 }
 
 # Track heights: the first net nearest to y0, going in the direction dir (+1 up, -1 down).
-proc track_table {nets y0 dir} {
+# Tracks next to a net in wide sit further apart, to keep the coupling of the signal
+# nets and the doublets' common sources down.
+proc track_table {nets y0 dir {wide {}}} {
     set tracks {}
     set y $y0
+    set last ""
     foreach net $nets {
+        if {$last ne ""} {
+            set far [expr {[lsearch -exact $wide $net] >= 0 || [lsearch -exact $wide $last] >= 0}]
+            set y [expr {$y + $dir * ($far ? 1.2 : 0.6)}]
+        }
         dict set tracks $net $y
-        set y [expr {$y + $dir * 0.6}]
+        set last $net
     }
     return $tracks
 }
 
-# One Arbel-Goldminz unit with its lower left corner near (x0, y0). The n row sits at the
-# bottom, then the n and p channels, then the p row. Links on M3 at the right join the
-# channels and carry the unit's ports. Returns a dict: bbox and link x per net,
-# and the y span of the links.
-proc ag_unit {prefix x0 y0 sizes nets} {
+proc track_extent {tracks} {
+    set ys [dict values $tracks]
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+# One Arbel-Goldminz unit in the box from x0 to the right, from y0 up. The n row sits at the
+# bottom, then the n and p channels, then the p row. Links on M3 join the channels at the
+# side given (R or L), where the unit's ports leave on M4 stubs at the heights returned.
+# The devices on the inputs, the output and the common sources sit nearest the links, the
+# mirrors and the tails further out, so the signal tracks stay short.
+proc ag_unit {prefix x0 y0 sizes nets side ports} {
     set gap 3.0
     track_reset
-    foreach key [dict keys $sizes] {
-        set $key [dict get $sizes $key]
-    }
     lassign $nets inp inn out ib vdd vss
     set xr ${prefix}_xr
     set vpb ${prefix}_vpb
@@ -295,6 +307,7 @@ proc ag_unit {prefix x0 y0 sizes nets} {
     set dp2 ${prefix}_dp2
     set dn1 ${prefix}_dn1
     set dn2 ${prefix}_dn2
+    set wide [list $inp $inn $out $spa $spb $sna $snb $dn1 $dn2 $dp1 $dp2]
 
     # row heights
     set hn 0
@@ -311,68 +324,109 @@ proc ag_unit {prefix x0 y0 sizes nets} {
         if {$height > $hp} {set hp $height}
     }
 
-    set nnets [list $dn1 $dn2 $sna $snb $ib $vpb $vss $vdd $spa $inp $inn $out]
-    set pnets [list $out $inn $inp $snb $spa $vss $vdd $vpb $xr $spb $dp1 $dp2]
+    # channels, n tracks from the n row up and p tracks from the p row down
+    set nnets [list $sna $snb $dn1 $dn2 $ib $vss $inp $vpb $inn $vdd $out $spa]
+    set pnets [list $spa $spb $dp1 $dp2 $xr $vdd $out $vpb $inn $vss $inp $snb]
     set ntop [expr {$y0 + $hn + 1.0}]
-    set ntracks [track_table $nnets $ntop 1]
-    set ptop [expr {$ntop + 0.6 * [llength $nnets] + 0.6}]
-    set ptracks [track_table [lreverse $pnets] $ptop 1]
-    set prow [expr {$ptop + 0.6 * [llength $pnets] + 0.6}]
+    set ntracks [track_table $nnets $ntop 1 $wide]
+    set ptop [expr {[lindex [track_extent $ntracks] 1] + 1.2}]
+    set ptracks [track_table [lreverse $pnets] $ptop 1 $wide]
+    set prow [expr {[lindex [track_extent $ptracks] 1] + 1.2}]
 
-    # n row, tops aligned under the n channel
-    set x [expr {$x0 + 1.5}]
-    set ny [expr {$y0 + $hn}]
-    set rowdevs {}
-    foreach {dev name d g s} [list \
+    # placement from the far end toward the links
+    set ndevs [list \
             mirror_ref MN10 $vpb $ib $vss \
             mirror MN7 $ib $ib $vss \
             mirror MN8 $sna $ib $vss \
             ndoublet MN1 {} {} {} \
-            ncas MN5 $vdd $spa $dn1 \
-            ncas MN6 $out $spa $dn2 \
             mirror MN9 $snb $ib $vss \
-            ndoublet MN3 {} {} {}] {
+            ndoublet MN3 {} {} {} \
+            ncas MN5 $vdd $spa $dn1 \
+            ncas MN6 $out $spa $dn2]
+    set pdevs [list \
+            pref MP7 $xr $vpb $vdd $vdd \
+            tail MP9 $spb $vpb $vdd $vdd \
+            pdoublet MP3 {} {} {} {} \
+            replica MP11 $vpb $inn $xr $xr \
+            replica MP10 $vpb $inp $xr $xr \
+            pdoublet MP1 {} {} {} {} \
+            tail MP8 $spa $vpb $vdd $vdd \
+            pcas MP5 $vss $snb $dp1 $vdd \
+            pcas MP6 $out $snb $dp2 $vdd]
+
+    set x [expr {$x0 + 1.5}]
+    set nplace {}
+    foreach {dev name d g s} $ndevs {
         lassign [dict get $sizes $dev] w l nf
         if {$dev eq "ndoublet"} {
             lassign [mos_size n $w $l 16] width height
             set x [expr {$x + 2.0}]
-            set cy [expr {$ny - 2.6 - $height / 2.0}]
-            set cx [expr {$x + $width / 2.0}]
-            if {$name eq "MN1"} {
-                set d [doublet ${prefix}_$name n $w $l $cx $cy $inp $dn1 $inn $dn2 $sna $sna $ntracks]
-            } else {
-                set d [doublet ${prefix}_$name n $w $l $cx $cy $inn $dn2 $inp $dn1 $snb $snb $ntracks]
-            }
-            iso_well $d [dict get $ntracks $vdd]
+            lappend nplace [expr {$x + $width / 2.0}]
             set x [expr {$x + $width + 2.6 + $gap}]
         } else {
             lassign [mos_size n $w $l $nf] width height
-            set cy [expr {$ny - $height / 2.0}]
-            set cx [expr {$x + $width / 2.0}]
-            plain ${prefix}_$name n $w $l $nf $cx $cy $d $g $s $vss $ntracks
+            lappend nplace [expr {$x + $width / 2.0}]
             set x [expr {$x + $width + $gap}]
         }
     }
     set nright $x
-
-    # p row, bottoms aligned over the p channel; the replica pair sits between the doublets
-    # so the input tracks stay short
     set x [expr {$x0 + 1.5}]
-    foreach {dev name d g s b} [list \
-            pref MP7 $xr $vpb $vdd $vdd \
-            tail MP8 $spa $vpb $vdd $vdd \
-            pdoublet MP1 {} {} {} {} \
-            replica MP10 $vpb $inp $xr $xr \
-            replica MP11 $vpb $inn $xr $xr \
-            pcas MP5 $vss $snb $dp1 $vdd \
-            pcas MP6 $out $snb $dp2 $vdd \
-            pdoublet MP3 {} {} {} {} \
-            tail MP9 $spb $vpb $vdd $vdd] {
+    set pplace {}
+    foreach {dev name d g s b} $pdevs {
+        lassign [dict get $sizes $dev] w l nf
+        if {$dev eq "pdoublet"} {set nf 16}
+        lassign [mos_size p $w $l $nf] width height
+        lappend pplace [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width + $gap}]
+    }
+    set right [expr {max($nright, $x)}]
+
+    # both rows end at the links
+    set nplace [lmap v $nplace {expr {$v + $right - $nright}}]
+    set pplace [lmap v $pplace {expr {$v + $right - $x}}]
+    set links [list $inp $vdd $inn $vss $out $ib $spa $vpb $snb]
+    set linkx {}
+    set lx [expr {$right + 0.8}]
+    foreach net $links {
+        lappend linkx $lx
+        set lx [expr {$lx + 1.0}]
+    }
+    set xend [expr {$lx + 0.5}]
+
+    # a unit with its links on the left is the mirror image in x
+    if {$side eq "L"} {
+        set flip [expr {2.0 * $x0 + ($xend - $x0)}]
+        set nplace [lmap v $nplace {expr {$flip - $v}}]
+        set pplace [lmap v $pplace {expr {$flip - $v}}]
+        set linkx [lmap v $linkx {expr {$flip - $v}}]
+    }
+
+    # n row, tops aligned under the n channel
+    set ny [expr {$y0 + $hn}]
+    foreach {dev name d g s} $ndevs cx $nplace {
+        lassign [dict get $sizes $dev] w l nf
+        if {$dev eq "ndoublet"} {
+            lassign [mos_size n $w $l 16] width height
+            set cy [expr {$ny - 2.6 - $height / 2.0}]
+            if {$name eq "MN1"} {
+                set dev [doublet ${prefix}_$name n $w $l $cx $cy $inp $dn1 $inn $dn2 $sna $sna $ntracks]
+            } else {
+                set dev [doublet ${prefix}_$name n $w $l $cx $cy $inn $dn2 $inp $dn1 $snb $snb $ntracks]
+            }
+            iso_well $dev [dict get $ntracks $vdd]
+        } else {
+            lassign [mos_size n $w $l $nf] width height
+            set cy [expr {$ny - $height / 2.0}]
+            plain ${prefix}_$name n $w $l $nf $cx $cy $d $g $s $vss $ntracks
+        }
+    }
+
+    # p row, bottoms aligned over the p channel
+    foreach {dev name d g s b} $pdevs cx $pplace {
         lassign [dict get $sizes $dev] w l nf
         if {$dev eq "pdoublet"} {set nf 16}
         lassign [mos_size p $w $l $nf] width height
         set cy [expr {$prow + $height / 2.0}]
-        set cx [expr {$x + $width / 2.0}]
         if {$name eq "MP1"} {
             doublet ${prefix}_$name p $w $l $cx $cy $inp $dp1 $inn $dp2 $spa $spa $ptracks
         } elseif {$name eq "MP3"} {
@@ -380,19 +434,20 @@ proc ag_unit {prefix x0 y0 sizes nets} {
         } else {
             plain ${prefix}_$name p $w $l $nf $cx $cy $d $g $s $b $ptracks
         }
-        set x [expr {$x + $width + $gap}]
     }
-    set pright $x
-    set right [expr {max($nright, $pright)}]
 
-    # channels and the links between them
-    set links [list $inp $inn $out $ib $vdd $vss $vpb $spa $snb]
-    set xend [expr {$right + 0.6 + 0.8 * [llength $links]}]
-    set ylo [expr {$ntop - 0.3}]
-    set yhi [expr {$ptop + 0.6 * ([llength $pnets] - 1) + 0.3}]
-    set linkx {}
-    set lx [expr {$right + 0.8}]
-    foreach net $links {
+    # Stubs for the ports sit around the channels' boundary, one every 1.4 um. The two
+    # columns' stubs meet over the trunks, so the right column's are 0.7 um higher.
+    set stubs {}
+    set y [expr {$ptop - 0.7 * [llength $ports] + ($side eq "L" ? 0.35 : -0.35)}]
+    foreach net $ports {
+        dict set stubs $net $y
+        set y [expr {$y + 1.4}]
+    }
+
+    # links, each only as long as its tracks and stub need
+    set linkmap {}
+    foreach net $links lx $linkx {
         set ys {}
         if {[dict exists $ntracks $net]} {lappend ys [dict get $ntracks $net]}
         if {[dict exists $ptracks $net]} {lappend ys [dict get $ptracks $net]}
@@ -400,12 +455,12 @@ proc ag_unit {prefix x0 y0 sizes nets} {
             via2 $lx $y
             track_note $y $lx
         }
-        vwire m3 $lx $ylo $yhi 0.4
-        dict set linkx $net $lx
-        set lx [expr {$lx + 0.8}]
+        if {[dict exists $stubs $net]} {lappend ys [dict get $stubs $net]}
+        vwire m3 $lx [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}] 0.34
+        dict set linkmap $net $lx
     }
-    channel $ntracks
-    channel $ptracks
+    channel $ntracks $wide
+    channel $ptracks $wide
     set top [expr {$prow + $hp}]
-    return [dict create bbox [list $x0 $y0 [expr {$xend + 0.5}] $top] links $linkx ylo $ylo yhi $yhi]
+    return [dict create bbox [list $x0 $y0 $xend $top] links $linkmap stubs $stubs]
 }
