@@ -89,44 +89,88 @@ proc mos {name type w l nf cx cy} {
         padtop [expr {$cy + $w / 2.0 + $padoff}] padbot [expr {$cy - $w / 2.0 - $padoff}]]
 }
 
-# M2 bar across a device at height y
-proc bar {dev y} {
-    hwire m2 $y [expr {[dict get $dev left] + 0.35}] [expr {[dict get $dev right] - 0.35}] 0.32
-}
-
-# Joins a device's terminals on M2 bars and returns {net y ...} for the risers.
-# roles gives each strip's net (by index) and each finger's gate net and pad side.
+# Joins a device's terminals on M2 bars and returns {net y lo hi ...}, each bar's net,
+# height and the span of its vias. stripnets gives each strip's net (by index),
+# gatenets and gatesides each finger's gate net and pad side.
 proc mos_bars {dev stripnets gatenets gatesides} {
     set w [dict get $dev w]
     set cy [dict get $dev cy]
     set levels [list [expr {$cy - $w / 2.0 + 0.3}] [expr {$cy + $w / 2.0 - 0.3}] $cy]
-    set bars {}
     set slot 0
-    set used {}
+    set spans {}
     foreach net $stripnets {
-        if {![dict exists $used $net]} {
-            dict set used $net [lindex $levels $slot]
+        if {![dict exists $spans $net]} {
+            dict set spans $net [list [lindex $levels $slot] {}]
             incr slot
         }
     }
     foreach x [dict get $dev strips] net $stripnets {
-        via1 $x [dict get $used $net]
+        lassign [dict get $spans $net] y xs
+        via1 $x $y
+        dict set spans $net [list $y [lappend xs $x]]
     }
-    dict for {net y} $used {
-        bar $dev $y
-        lappend bars $net $y
-    }
-    set gused {}
     foreach x [dict get $dev pads] net $gatenets side $gatesides {
         set y [dict get $dev pad$side]
         via1 $x $y h
-        dict set gused "$net $side" $y
+        set key "$net $side"
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] y xs
+        } else {
+            set xs {}
+        }
+        dict set spans $key [list $y [lappend xs $x]]
     }
-    dict for {key y} $gused {
-        bar $dev $y
-        lappend bars [lindex $key 0] $y
+    set bars {}
+    dict for {key span} $spans {
+        lassign $span y xs
+        lappend bars [lindex $key 0] $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
     return $bars
+}
+
+# Gives each net of a device's bars a riser slot, the free one nearest the middle of its
+# bars, and draws each bar from its vias to its riser only. Returns {net x ys ...}.
+proc bar_risers {dev bars} {
+    set nets {}
+    foreach {net y lo hi} $bars {
+        dict lappend nets $net [list $y $lo $hi]
+    }
+    set slots {}
+    for {set x [expr {[dict get $dev left] + 0.75}]} {$x <= [dict get $dev right] - 0.55} {set x [expr {$x + 0.75}]} {
+        lappend slots $x
+    }
+    set order {}
+    dict for {net spans} $nets {
+        set lo 1e9
+        set hi -1e9
+        foreach span $spans {
+            lassign $span y a b
+            set lo [expr {min($lo, $a)}]
+            set hi [expr {max($hi, $b)}]
+        }
+        lappend order [list $net [expr {$hi - $lo}] [expr {($lo + $hi) / 2.0}]]
+    }
+    set risers {}
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net extent mid
+        if {[llength $slots] == 0} {
+            error "no room for a riser of $net in device at [dict get $dev cx]"
+        }
+        set best 0
+        for {set k 1} {$k < [llength $slots]} {incr k} {
+            if {abs([lindex $slots $k] - $mid) < abs([lindex $slots $best] - $mid)} {set best $k}
+        }
+        set x [lindex $slots $best]
+        set slots [lreplace $slots $best $best]
+        set ys {}
+        foreach span [dict get $nets $net] {
+            lassign $span y a b
+            hwire m2 $y [expr {min($a - 0.2, $x - 0.19)}] [expr {max($b + 0.2, $x + 0.19)}] 0.32
+            lappend ys $y
+        }
+        lappend risers $net $x $ys
+    }
+    return $risers
 }
 
 # Body contact: via on the ring's left metal, M2 stub out to a riser left of the ring.
@@ -177,17 +221,8 @@ proc riser {x ys ytrack} {
 
 # Wires a placed device to the channel tracks; tracks is a dict net -> y.
 proc mos_route {dev bars body tracks} {
-    set nets {}
-    foreach {net y} $bars {
-        dict lappend nets $net $y
-    }
-    set x [expr {[dict get $dev left] + 0.75}]
-    dict for {net ys} $nets {
-        if {$x > [dict get $dev right] - 0.55} {
-            error "no room for a riser of $net in device at [dict get $dev cx]"
-        }
+    foreach {net x ys} [bar_risers $dev $bars] {
         riser $x $ys [dict get $tracks $net]
-        set x [expr {$x + 0.75}]
     }
     lassign [mos_body $dev] bx by
     riser $bx [list $by] [dict get $tracks $body]

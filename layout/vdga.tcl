@@ -20,11 +20,11 @@ source [file join [file dirname [info script]] ag_unit.tcl]
 load vdga
 snap internal
 
-# Trunks between the two columns, one per net that joins units. The signal trunks keep
-# 2 um from their neighbours, and z sits next to the lead.
+# Trunks between the two columns, one per net that joins units, each nearest the column
+# that uses it. The signal trunks keep 2 um from their neighbours.
 set unit_gap 8.0
 set col_r_gap 2.0
-set trunk_nets {p iba n ibb ibbx ibc ibcx vdd wf vcm w vss z}
+set trunk_nets {z p iba n ibb ibbx vss w vcm wf vdd ibc ibcx}
 set signal_trunks {p n wf w z}
 
 # left column: B, Bx, A from the bottom, links on the right; right column: C, Cx, then the
@@ -89,19 +89,13 @@ lassign [mos_size p $w $l $nf] width height
 set lead_dev [mos LEAD p $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}]]
 set lead_strips [lmap k [lsearch -all [dict get $lead_dev strips] *] {expr {$k % 2 ? "c0" : "z"}}]
 set lead_bars [mos_bars $lead_dev $lead_strips [lrepeat $nf lg] [lrepeat $nf top]]
-set rx [expr {$x + 0.75}]
-set lead_nets {}
-foreach {net y} $lead_bars {
-    dict lappend lead_nets $net $y
-}
-dict for {net ys} $lead_nets {
+foreach {net rx ys} [bar_risers $lead_dev $lead_bars] {
     if {$net eq "c0"} {
         set x_c0 $rx
         set y_c0 [lindex $ys 0]
     } else {
         riser $rx $ys [dict get $mtracks $net]
     }
-    set rx [expr {$rx + 0.75}]
 }
 lassign [mos_body $lead_dev] bx by
 riser $bx [list $by] [dict get $mtracks vcm]
