@@ -11,9 +11,9 @@ N = 'sky130_fd_pr/nfet_g5v0d10v5.sym'
 P = 'sky130_fd_pr/pfet_g5v0d10v5.sym'
 devs = [
  # p mirror and tails
- ('MP7','p', -600,-480, PT/4, PL, 1, 'xr','vpb','vdd','vdd', 'p reference at IB/4, drain held at the tail level by the replica'),
- ('MP10','p', -900,-300, up/2, 0.5, 1, 'vpb','inp','xr','xr', 'replica pair, same density as the doublets'),
- ('MP11','p', -600,-300, up/2, 0.5, 1, 'vpb','inn','xr','xr', 'replica pair, same density as the doublets'),
+ ('MP7','p', -600,-480, PT, PL, 4, 'xr','vpb','vdd','vdd', 'p reference at IB, the tails\' own size, since its mismatch leads cell A\'s share of Q\'s spread'),
+ ('MP10','p', -900,-300, up/2, 0.5, 1, 'vpb','inp','xr','xr', 'replica pair at IB, four times the doublets\' density, which lifts xr by about 50 mV and keeps inp light'),
+ ('MP11','p', -600,-300, up/2, 0.5, 1, 'vpb','inn','xr','xr', 'replica pair at IB, four times the doublets\' density'),
  ('MP8','p', -280,-480, PT, PL, 4, 'spa','vpb','vdd','vdd', 'wide tail, vdsat 0.07 V at ss cold'),
  ('MP9','p',  480,-480, PT, PL, 4, 'spb','vpb','vdd','vdd', 'wide tail, vdsat 0.07 V at ss cold'),
  # p doublets
@@ -36,7 +36,7 @@ devs = [
  ('MN7','n', -600, 480, 48, 2, 1, 'ib','ib','vss','vss', 'n diode for IB, long L for tail matching'),
  ('MN8','n', -280, 480, 48, 2, 1, 'sna','ib','vss','vss', 'tail a, IB'),
  ('MN9','n',  480, 480, 48, 2, 1, 'snb','ib','vss','vss', 'tail b, IB'),
- ('MN10','n',-900, 480, 24, 4, 1, 'vpb','ib','vss','vss', 'IB/4 into the p reference, four times the area for the tails\' match'),
+ ('MN10','n',-900, 480, 48, 2, 1, 'vpb','ib','vss','vss', 'IB into the p reference, the tails\' own size'),
 ]
 pins = {'n': {'D':(20,-30),'G':(-20,0),'S':(20,30),'B':(20,0)},
         'p': {'D':(20,30),'G':(-20,0),'S':(20,-30),'B':(20,0)}}

@@ -52,10 +52,10 @@ C {devices/lab_pin.sym} 320 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {sink of the replica, uncascoded,} 360 190 0 0 0.2 0.2 {}
 T {its drain sits 0.23 v above vss at ss cold} 360 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MP2
-W=8
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -60 0 0 {name=MP2a
+W=48
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,12 +66,66 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 30 0 1 {name=l9 sig_type=std_logic lab=glead}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=glead}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l11 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l12 sig_type=std_logic lab=vcm}
-T {replica diode, fingers of the lead, 20 ua} 360 -10 0 0 0.2 0.2 {}
-T {source and n-well on vcm as the lead's} 360 10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -90 0 1 {name=l301 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l302 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l303 sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} 920 -60 0 1 {name=l304 sig_type=std_logic lab=vcm}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 40 0 0 {name=MP2b
+W=48
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 10 0 1 {name=l305 sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} 880 40 0 0 {name=l306 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l307 sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} 920 40 0 1 {name=l308 sig_type=std_logic lab=stack1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 140 0 0 {name=MP2c
+W=48
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 110 0 1 {name=l309 sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} 880 140 0 0 {name=l310 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l311 sig_type=std_logic lab=stack3}
+C {devices/lab_pin.sym} 920 140 0 1 {name=l312 sig_type=std_logic lab=stack2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 240 0 0 {name=MP2d
+W=48
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 210 0 1 {name=l313 sig_type=std_logic lab=stack3}
+C {devices/lab_pin.sym} 880 240 0 0 {name=l314 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l315 sig_type=std_logic lab=glead}
+C {devices/lab_pin.sym} 920 240 0 1 {name=l316 sig_type=std_logic lab=stack3}
+T {replica: four 48/0.5 devices in series, each with its n-well on its own source, act as one} 960 -70 0 0 0.2 0.2 {}
+T {12/0.5 device at 20 ua with 16 times its area, since its mismatch moves both leads} 960 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=MN3
 W=320
 L=8

@@ -4,11 +4,11 @@
 # sizes: finger width, length and fingers of each device, in um
 # (a doublet is always 16 fingers, 12 for its three-unit side and 4 for the other)
 set cell_bc {
-    pdoublet {4.5 0.5 16}  replica {4.5 0.5 2}  pref {10 0.5 8}  tail {10 0.5 32}  pcas {10 0.5 2}
-    ndoublet {3 0.5 16}  ncas {5 0.5 2}  mirror {12 2 4}  mirror_ref {6 2 2}
+    pdoublet {4.5 0.5 16}  replica {4.5 0.5 2}  pref {10 0.5 32}  tail {10 0.5 32}  pcas {10 0.5 2}
+    ndoublet {3 0.5 16}  ncas {5 0.5 2}  mirror {12 2 4}  mirror_ref {12 2 4}
 }
 set cell_a $cell_bc
-set lead {8.5 0.5 16}
+set lead {16 0.5 16}
 set feed {0.42 20 5}
 set clamp_p {10 0.5 2}
 set clamp_n {10 0.5 2}
@@ -97,8 +97,8 @@ foreach {net rx ys} [bar_risers $lead_dev $lead_bars] {
         riser $rx $ys [dict get $mtracks $net]
     }
 }
-lassign [mos_body $lead_dev] bx by
-riser $bx [list $by] [dict get $mtracks vcm]
+# the lead's n-well rides on the top plate, so its body follows z
+lassign [mos_body $lead_dev] lead_bx lead_by
 set x [expr {$x + $width + 3.0}]
 set row_top [expr {$yrow + $height}]
 
@@ -162,7 +162,10 @@ for {set i 0} {$i < $mim_units} {incr i} {
         set bus1_x0 [expr {$sx - 0.24}]
     }
 }
-hwire m4 $bus_c0 [expr {$x_c0 - 0.25}] [expr {$cx + 1.0}] 0.5
+hwire m4 $bus_c0 [expr {$lead_bx - 0.25}] [expr {$cx + 1.0}] 0.5
+via2 $lead_bx $lead_by
+vwire m3 $lead_bx [expr {$lead_by - 0.17}] $bus_c0 0.34
+via3 $lead_bx $bus_c0
 vwire m3 $x_c0 [expr {$y_c0 - 0.17}] $bus_c0 0.34
 via2 $x_c0 $y_c0
 via3 $x_c0 $bus_c0
