@@ -12,8 +12,8 @@ P = 'sky130_fd_pr/pfet_g5v0d10v5.sym'
 devs = [
  # p mirror and tails
  ('MP7','p', -600,-480, PT, PL, 4, 'xr','vpb','vdd','vdd', 'p reference at IB, the tails\' own size, since its mismatch leads cell A\'s share of Q\'s spread'),
- ('MP10','p', -900,-300, up/2, 0.5, 1, 'vpb','inp','xr','xr', 'replica pair at IB, four times the doublets\' density, which lifts xr by about 50 mV and keeps inp light'),
- ('MP11','p', -600,-300, up/2, 0.5, 1, 'vpb','inn','xr','xr', 'replica pair at IB, four times the doublets\' density'),
+ ('MP10','p', -900,-300, 2*up, 0.5, 1, 'vpb','inp','xr','xr', 'replica pair at IB, the doublets\' density; denser, it lifts xr and the p half distorts at ss cold'),
+ ('MP11','p', -600,-300, 2*up, 0.5, 1, 'vpb','inn','xr','xr', 'replica pair at IB, the doublets\' density'),
  ('MP8','p', -280,-480, PT, PL, 4, 'spa','vpb','vdd','vdd', 'wide tail, vdsat 0.07 V at ss cold'),
  ('MP9','p',  480,-480, PT, PL, 4, 'spb','vpb','vdd','vdd', 'wide tail, vdsat 0.07 V at ss cold'),
  # p doublets

@@ -14,7 +14,7 @@ C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=vcm}
 C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP1
-W=256
+W=216
 L=0.5
 nf=16
 mult=1

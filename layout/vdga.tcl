@@ -4,11 +4,11 @@
 # sizes: finger width, length and fingers of each device, in um
 # (a doublet is always 16 fingers, 12 for its three-unit side and 4 for the other)
 set cell_bc {
-    pdoublet {4.5 0.5 16}  replica {4.5 0.5 2}  pref {10 0.5 32}  tail {10 0.5 32}  pcas {10 0.5 2}
+    pdoublet {4.5 0.5 16}  replica {4.5 0.5 8}  pref {10 0.5 32}  tail {10 0.5 32}  pcas {10 0.5 2}
     ndoublet {3 0.5 16}  ncas {5 0.5 2}  mirror {12 2 4}  mirror_ref {12 2 4}
 }
 set cell_a $cell_bc
-set lead {16 0.5 16}
+set lead {13.5 0.5 16}
 set feed {0.42 20 5}
 set clamp_p {10 0.5 2}
 set clamp_n {10 0.5 2}
