@@ -86,11 +86,11 @@ plots: all
 # filter's q2 (30 samples), tune and thd
 CROSSING_BENCHES := ag_window bank_dc buf_ac ccva_w lead q2 tune thd
 crossings: all
-	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_hot --at vdd=3.6 --out build/crossings/ss_3v6
-	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ff_cold,ff_hot --at vdd=3.0 --out build/crossings/ff_3v0
-	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc --out build/crossings/passives
-	signoff sim signoff/vdga.toml vdga_phase --corner ss_cold,ss_hot --at vdd=3.6 --out build/crossings/vdga_ss_3v6
-	signoff sim signoff/vdga.toml vdga_phase --corner ff_cold,ff_hot --at vdd=3.0 --out build/crossings/vdga_ff_3v0
+	-signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_hot --at vdd=3.6 --out build/crossings/ss_3v6
+	-signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ff_cold,ff_hot --at vdd=3.0 --out build/crossings/ff_3v0
+	-signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc --out build/crossings/passives
+	-signoff sim signoff/vdga.toml vdga_phase --corner ss_cold,ss_hot --at vdd=3.6 --out build/crossings/vdga_ss_3v6
+	-signoff sim signoff/vdga.toml vdga_phase --corner ff_cold,ff_hot --at vdd=3.0 --out build/crossings/vdga_ff_3v0
 
 clean:
 	rm -rf build

@@ -12,9 +12,11 @@ C1 = C2 = C, gmB1 = gmC2 = gmH and gmB2 = gmC1 = gmL, the filter has
 and because beta1 beta2 = 1 at every Q code, the Q code does not move f0. The output is w2,
 buffered by an n-type source follower into the monitor ADC's 1 pF sampling capacitor.
 
-Every figure in this datasheet comes from the schematic with estimated wire loads and junction
-areas, simulated with ngspice by ``signoff sim signoff/biquad.toml BENCH --corner CORNER``. No block
-is drawn or extracted yet. The runs are those of the bench named beside each figure.
+Unless a table says otherwise, every figure in this datasheet comes from the whole filter with
+both VDGAs simulated from Magic's extraction of the drawn VDGA (layout/vdga.tcl, fingers merged
+by scripts/merge_fingers.py) and the other blocks from their schematics, in the run that CI makes
+(``signoff run signoff/biquad.toml``). Block figures come from the block benches on the
+schematic, run by ``signoff sim signoff/biquad.toml BENCH --corner CORNER``.
 
 Changes from the published form
 -------------------------------
@@ -24,8 +26,23 @@ signal path stacks two gate-source drops and two saturation voltages, and the ki
 ss and -40 C sum to 2.1 V, which a 1.8 V rail cannot hold. The filter therefore runs from one
 3.3 V rail on the 5 V devices, close to the published total. The capacitors are 4 pF, five times
 smaller, so that f0 reaches 20 MHz with less than 1 mS of gm. At 4 pF the w-node capacitance of
-0.49 to 0.63 pF (bench ccva_w at tt) is no longer small against C, and a res_high_po resistor in series with each
-capacitor cancels the lag of the w-node poles.
+0.58 to 0.71 pF (bench ccva_w at tt, before wiring) is no longer small against C, and a lead in
+series with each capacitor cancels the lag of the w-node poles.
+
+Tracking lead
+-------------
+
+Each lead is a pfet in triode (216/0.5 um in 16 fingers, about 330 Ohm at tt) between z and the
+capacitor's top plate. Its gate is set by lead_bias, a replica (four 48/0.5 devices in series, so
+that its mismatch is small) whose source sits on vcm and which carries 20 uA from the bank. The
+lead's resistance therefore follows the cells' gm over process and supply, and in part over
+temperature (R gmC is 0.253 at tt, 0.274 at ss_cold and 0.238 at ss_hot, bench lead). The gate
+of each lead is fed through five 0.42/20 nfets in triode (about 1 MOhm) and is not decoupled, so
+it rides on z above about 1 MHz. The lead's n-well sits on the top plate, so the z swing leaves
+its conductance unchanged (under 0.01 % over z +- 70 mV, bench lead). The replica's sink is a
+wide uncascoded device (320/8) that holds 97.6 % of its diode's current with 0.24 V across it at
+ss_cold, and a push source returns the replica's current into vcm, so the 1 kOhm from the bench
+carries no bias current. The capacitor's bottom plate faces the driven pin.
 
 Overload clamp
 --------------
@@ -36,7 +53,7 @@ fall into a limit cycle. Each w node therefore carries a small clamp (w_clamp), 
 sinks current above vcm + 0.3 V and an n device that sources it below vcm - 0.3 V. Replicas in
 clamp_bias set their gates from a 30 kOhm string on each side of vcm. Inside the deadband the
 clamps sit far in weak inversion and add about 30 fF to w, so a signal at w of more than about
-0.25 V peak engages them. THD is specified at the Q = 1 code, where w carries about 50 mV.
+0.25 V peak engages them. Their bodies sit on the rails, so no well hangs on w. THD is specified at the Q = 1 code, where w carries about 50 mV.
 
 Ports
 -----
@@ -72,7 +89,7 @@ Ports
    * - f0_code0 to f0_code3
      - input
      - 1.8 V CMOS
-     - static f0 code, IBA = 6.25 uA (1 + f0_code)
+     - static f0 code, IBA = 6.875 uA (1 + f0_code)
    * - qh0 to qh3, ql0 to ql3
      - input
      - 1.8 V CMOS
@@ -80,15 +97,15 @@ Ports
        L cell
    * - out
      - output
-     - 0.48 V (ss_cold) to 1.00 V (ff_hot)
+     - 0.48 V (ss_cold) to 1.00 V (ff_hot), 0.74 V at tt
      - one gate-source drop below w2, drives 1 pF
 
 Codes
 -----
 
-The f0 code sets the current of both cells A, IBA = IU (1 + f0_code) with IU = 6.25 uA, so the top
-code runs cell A at 100 uA. The 10 MHz code is code 3 (BP f0 10.75 MHz at tt). Both are defined
-once, in benches/codes.inc.
+The f0 code sets the current of both cells A, IBA = IU (1 + f0_code) with IU = 6.875 uA, so the
+top code runs cell A at 110 uA. The 10 MHz code is code 3 (BP f0 10.67 MHz at tt). Both are
+defined once, in benches/codes.inc.
 
 .. list-table:: BP f0 at the Q = 1 code, tt (bench sweep)
    :header-rows: 1
@@ -103,14 +120,14 @@ once, in benches/codes.inc.
      - 6
      - 7
    * - f0 (MHz)
-     - 3.07
-     - 5.85
-     - 8.40
-     - 10.75
-     - 12.93
-     - 14.95
-     - 16.83
-     - 18.58
+     - 3.01
+     - 5.76
+     - 8.30
+     - 10.67
+     - 12.89
+     - 14.98
+     - 16.94
+     - 18.81
    * - f0 code
      - 8
      - 9
@@ -121,14 +138,14 @@ once, in benches/codes.inc.
      - 14
      - 15
    * - f0 (MHz)
-     - 20.21
-     - 21.75
-     - 23.19
-     - 24.55
-     - 25.83
-     - 27.03
-     - 28.17
-     - 29.26
+     - 20.58
+     - 22.26
+     - 23.87
+     - 25.40
+     - 26.86
+     - 28.27
+     - 29.61
+     - 30.91
 
 Each H and L cell is two Arbel-Goldminz units, a base unit at I1 = 80 uA and an extra unit whose
 current the decoded Q lines set. The Q = 1 code (q = 3) leaves both extra units off, so the H
@@ -151,67 +168,69 @@ cell is two units at nearly equal density. The code register holds the decoder f
      - 0.59
      - 0
      - 6
-     - 0.628
-     - 0.608
-     - 0.639
+     - 0.585
+     - 0.572
+     - 0.600
    * - 1
      - 0.71
      - 0
      - 3
-     - 0.771
-     - 0.735
-     - 0.788
+     - 0.719
+     - 0.700
+     - 0.742
    * - 2
      - 0.84
      - 0
-     - 1
-     - 0.951
-     - 0.896
-     - 0.975
+     - 2
+     - 0.797
+     - 0.772
+     - 0.826
    * - 3
      - 1.00
      - 0
      - 0
-     - 1.085
-     - 1.011
-     - 1.129
+     - 1.058
+     - 1.013
+     - 1.101
    * - 4
      - 1.19
      - 1
      - 0
-     - 1.307
-     - 1.202
-     - 1.383
+     - 1.276
+     - 1.208
+     - 1.368
    * - 5
      - 1.41
-     - 3
+     - 2
      - 0
-     - 1.609
-     - 1.439
-     - 1.746
+     - 1.413
+     - 1.333
+     - 1.526
    * - 6
      - 1.68
      - 5
      - 0
-     - 1.822
-     - 1.605
-     - 2.002
+     - 1.744
+     - 1.629
+     - 1.894
    * - 7
      - 2.00
-     - 7
+     - 8
      - 0
-     - 1.995
-     - 1.736
-     - 2.208
+     - 1.984
+     - 1.841
+     - 2.170
 
-Only the Q = 1 and Q = 2 codes are bound. kH = 7 at the Q = 2 code is the trim made on the whole
-filter at tt, against 8 for two equal units. The codes between the bound ones read 5 to 14 % above
-their targets at tt, and their table entries have not been trimmed.
+Only the Q = 1 and Q = 2 codes are bound. The table was trimmed at tt on the extracted VDGAs:
+kH = 8 at the Q = 2 code gives two equal units. Each line steps the extra unit by 10 uA, 12.5 %
+of I1, which moves Q by 6 to 9 %, and the Q = 1 code reads 5.8 % above 1 because of the loop's
+residual lag there, which no line can trim. The codes q = 2, 3 and 4 therefore read -5.2, +5.8
+and +7.3 % off their targets at tt, and the others within 4 %.
 
 Performance
 -----------
 
-.. list-table:: Whole filter, schematic
+.. list-table:: Whole filter, both VDGAs extracted
    :header-rows: 1
 
    * - Figure
@@ -223,112 +242,121 @@ Performance
      - ff_hot
    * - BP f0, top code, Q = 1 (MHz)
      - tune
-     - 29.26
-     - 31.39
-     - 22.60
-     - 40.02
-     - 26.23
+     - 30.91
+     - 33.34
+     - 23.73
+     - 42.70
+     - 27.70
    * - tuning ratio, top over bottom code
      - tune
-     - 9.55
-     - 9.21
-     - 9.76
-     - 9.23
-     - 9.03
+     - 10.25
+     - 9.99
+     - 10.24
+     - 10.30
+     - 9.61
    * - Q, Q = 2 and 10 MHz codes
      - q2
-     - 1.994
-     - 1.736
-     - 1.906
-     - 2.091
-     - 2.211
+     - 1.984
+     - 1.842
+     - 1.940
+     - 2.014
+     - 2.169
+   * - Q, 30 samples, least and greatest
+     - q2
+     - 1.864, 2.046
+     - 1.725, 1.915
+     - 1.844, 1.988
+     - 1.862, 2.102
+     - 2.029, 2.216
    * - Q, Q = 2 and top f0 codes
      - q2
-     - 1.965
-     - 1.439
-     - 1.797
-     - 2.122
-     - 2.605
+     - 1.922
+     - 1.598
+     - 1.807
+     - 2.028
+     - 2.482
    * - vcm ripple at the BP centre (% of w2)
      - q2
-     - 2.31
-     - 2.11
-     - 1.97
-     - 2.77
-     - 2.58
+     - 3.17
+     - 2.85
+     - 2.73
+     - 3.72
+     - 3.23
    * - LP DC gain (dB)
      - lp
-     - -0.248
-     - -0.265
-     - -0.319
-     - -0.214
-     - -0.608
+     - -0.246
+     - -0.262
+     - -0.318
+     - -0.212
+     - -0.607
    * - buffer gain (dB)
      - lp
      - -0.212
-     - -0.225
-     - -0.278
+     - -0.224
+     - -0.277
      - -0.182
      - -0.227
    * - buffer sink margin at out's lowest (mV)
      - lp
      - 271
-     - 65
-     - 57
-     - 485
-     - 490
+     - 67
+     - 58
+     - 486
+     - 491
    * - BP THD, 50 mV peak (%)
      - thd
-     - 0.43
-     - 0.54
-     - 0.42
-     - 0.55
+     - 0.56
      - 0.71
+     - 0.62
+     - 0.68
+     - 0.95
    * - LP noise, 100 kHz to 100 MHz (uV rms, from .noise)
      - noise
-     - 207
-     - 169
-     - 224
-     - 180
-     - 222
+     - 159
+     - 131
+     - 173
+     - 139
+     - 170
    * - least f0 step (%)
      - sweep
-     - 3.88
-     - 3.85
-     - 3.87
-     - 3.77
-     - 3.75
+     - 4.38
+     - 4.37
+     - 4.31
+     - 4.38
+     - 4.11
    * - step decay, fifth over first extreme
      - step
-     - 0.035
-     - 0.0015
-     - 0.019
-     - 0.051
-     - 0.084
-   * - CCVA phase margin (deg)
+     - 0.039
+     - 0.017
+     - 0.027
+     - 0.052
+     - 0.080
+   * - CCVA phase margin, worse loop (deg)
      - ccva_loop
-     - 76.6
-     - 76.4
-     - 76.7
-     - 76.8
-     - 78.2
+     - 81.3
+     - 81.0
+     - 81.4
+     - 81.1
+     - 83.2
    * - start-up settling (us)
      - startup
-     - 1.43
-     - 1.46
-     - 1.46
-     - 1.39
-     - 1.39
+     - 2.87
+     - 2.87
+     - 3.25
+     - 2.54
+     - 2.81
 
-At tt only: supply power at the top f0 and Q = 2 codes is 11.6 mW (bench power), and the worst
-deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.59 dB at the 10 MHz and
-Q = 1 codes (bench modes, fitted f0 10.34 MHz and Q 1.11). Under 30 mismatch samples at tt, Q at
-the Q = 2 code lies between 1.85 and 2.11 (bench q2), and the LP output offset from mid-rail has a
-sigma of 4.06 mV (bench offset; its mean of about -0.9 V is the buffer's level shift).
+At tt only: supply power at the top f0 and Q = 2 codes is 14.2 mW (bench power), and the worst
+deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.27 dB at the 10 MHz and
+Q = 1 codes (bench modes, fitted f0 10.52 MHz and Q 1.10). The LP output offset from mid-rail has a
+sigma of 2.83 mV over 30 samples (bench offset; its mean of about -0.9 V is the buffer's level
+shift). Both CCVA loops are probed in place, VDGA1's at q = 0 (81.3 deg at tt) and VDGA2's at
+q = 7 (83.4 deg).
 
-The fit lets each mode keep its own passband gain. The fitted gains at tt are 0.91 (LP), 0.88
-(BP at its centre) and 0.77 (HP). BP and HP lose more than LP because the z-node capacitance
-(about 0.2 pF of cell B gates and drains) divides the signal that enters through the capacitors.
+The fit lets each mode keep its own passband gain. The fitted gains at tt are 0.96 (LP), 0.90
+(BP at its centre) and 0.81 (HP). BP and HP lose more than LP because the z-node capacitance
+(about 0.4 pF of cell B inputs, the lead's junctions and the drawn wiring) divides the signal that
+enters through the capacitors.
 Above 70 MHz the LP stopband rises to about -23 dB at 300 MHz through feedthrough, as the plot
 shows.
 
@@ -353,47 +381,63 @@ Blocks
      - ag_gm, tt
    * - ag_cell
      - input capacitance inp, inn; output capacitance (fF)
-     - 85, 90; 21
+     - 104, 108; 20
      - ag_gm, tt
    * - ag_cell
      - supply current at 80 uA, IB aside (mA)
-     - 0.262
+     - 0.323
      - ag_gm, tt
    * - ag_cell
      - r_z at 15 uA and 80 uA (kOhm)
-     - 2124, 269
+     - 2123, 268
      - ag_rz, tt
    * - ag_cell
      - r_z at 15 uA and 80 uA (kOhm)
-     - 2508, 307
+     - 2501, 306
      - ag_rz, ss_hot
    * - ag_cell
      - least tail current over vcm +- 0.15 V at 80, 100, 150 uA (%)
-     - 97.4, 96.6, 91.7
+     - 97.4, 97.0, 94.5
      - ag_window, ss_cold
    * - ag_cell
      - p-side and whole-stack headroom at 80 uA (V)
-     - 0.168, 0.354
+     - 0.169, 0.355
      - ag_window, ss_cold
    * - ag_cell
      - second and third harmonic, 50 mV peak at 15 uA (%)
-     - 0.12, 0.57
+     - 0.10, 0.57
      - ag_hd, tt
+   * - ag_cell
+     - own phase of gm, cell A at 27.5 uA and 10 MHz, at 110 uA and 30 MHz (deg)
+     - -0.43, -0.74
+     - ag_phase, tt
+   * - ag_cell
+     - own phase of gm, a unit at 80 uA at 10 MHz and 30 MHz (deg)
+     - -0.27, -0.82
+     - ag_phase, tt
    * - ccva
-     - w1 and w2 capacitance, Q = 1 code (fF)
-     - 491, 633
+     - w1 and w2 capacitance, Q = 1 code, before wiring (fF)
+     - 581, 714
      - ccva_w, tt
    * - ccva
      - w1 and w2 pole, Q = 1 code (MHz)
-     - 259, 200
+     - 215, 175
      - ccva_w, tt
    * - ccva
      - resistance that cancels both w lags, Q = 1 and Q = 2 codes (Ohm)
-     - 176, 132
+     - 207, 159
      - ccva_w, tt
+   * - lead, lead_bias
+     - lead resistance (Ohm); R gmC; replica current against its diode (%)
+     - 328; 0.253; 99.5
+     - lead, tt
+   * - lead, lead_bias
+     - R gmC at ss_cold, ss_hot, ff_cold, ff_hot
+     - 0.274, 0.238, 0.277, 0.240
+     - lead
    * - mirror_bank
      - iba at codes 0 and 15; ih, il; ihx at kH = 8; ibuf (uA)
-     - 6.32, 101.1; 80.9; 80.9; 20.2
+     - 6.95, 111.2; 80.9; 80.9; 20.2
      - bank_dc, tt
    * - mirror_bank
      - clamp bias lines iup, ign, igp, isink (uA)
@@ -401,11 +445,11 @@ Blocks
      - bank_dc, tt
    * - mirror_bank
      - overhead current (mA); worst output error over 0.6 to 1.5 V (%)
-     - 0.271; 1.16
+     - 0.291; 1.14
      - bank_dc, tt
    * - mirror_bank
      - least device noise term; negative or NaN terms
-     - 3.8e-11; 0
+     - 2.4e-10; 0
      - bank_noise, tt
    * - sf_buffer
      - gain (dB), bandwidth into 1 pF (MHz), input capacitance (fF)
@@ -421,72 +465,62 @@ Blocks
      - buf_thd, tt
 
 The bank's currents read about 1.1 % high at tt because the bench's iref includes the current of
-its 10 MOhm source resistance. Each lead resistor is a res_high_po of W = 5.73 um and L = 4.5 um
-(about 320 Ohm), more than ccva_w asks, because cells A and B add lag of their own inside the loop.
-It was sized on the whole filter at the Q = 2 code, where Q at the top and 10 MHz codes agree at tt.
+its 10 MOhm source resistance. The lead is about 1.6 times the resistance that ccva_w asks at the
+Q = 2 code, because the drawn wiring on z and w adds lag of its own. It was sized on the whole
+filter with both VDGAs extracted.
+
+Drawn VDGA
+----------
+
+One VDGA is drawn by layout/vdga.tcl in Magic from the kit's device generators: cell A, cells B
+and C with their extra units side by side, the w clamp, the lead and its feed beside z, and the
+4 pF capacitor as four 22.36 um units with the bottom plate on the cap port. Each doublet is one
+diffusion of 16 fingers in the order A A B A A B A A. The n doublets sit in isolated p-wells on
+their common sources, the p doublets and the replica pair in n-wells on theirs. The block covers
+64,645 um2 and signs off in signoff/vdga.toml: no DRC error
+in KLayout's deck or Magic's full rules, LVS matched, and the planted layout fault (the lead's
+gate on z) caught by LVS.
+
+.. list-table:: Extracted wiring and well capacitance of the drawn VDGA
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Schematic estimate before drawing (fF)
+   * - z
+     - 189
+     - 10
+   * - w, wf
+     - 91, 137
+     - 20 (on w)
+   * - cap (bottom plate), to vss
+     - 45
+     - 40
+   * - top plate, besides the capacitor's own fringe to the bottom plate
+     - 76
+     - none
+   * - doublets' common sources, each
+     - 36 to 99
+     - 30 to 50 (wells)
+
+The excess phase of one VDGA as an integrator at 33 MHz, the top f0 code and the Q = 1 code
+(bench vdga_phase on the extracted block) is -3.9 deg at tt, -0.3 at ss_cold, -3.5 at ss_hot,
+-3.6 at ff_cold and -9.8 at ff_hot (``signoff run signoff/vdga.toml``), against the loop-phase
+budget of +-0.86 deg, which the design misses for the same reason as Q at the Q = 2 code and the
+top f0 code.
+
+.. image:: vdga_layout.png
 
 Crossings of the ranges
 -----------------------
 
-The shortest bench of each block and the filter's q2 and startup were run once outside CI at the
-crossings that the operating range allows, from a scratch configuration with these corners:
-slow and cold (ss, 3.0 V, -40 C, passives high), fast and hot at low supply (ff, 3.0 V, 85 C,
-passives low), and passives against transistors (ss and -40 C with passives low, ff and 85 C at
-3.6 V with passives high). Every block kept working, and no binding row was missed.
-
-.. list-table:: Crossing runs, schematic
-   :header-rows: 1
-
-   * - Figure
-     - Bench
-     - ss, 3.0 V, -40 C, passives high
-     - ff, 3.0 V, 85 C, passives low
-     - ss, 3.0 V, -40 C, passives low
-     - ff, 3.6 V, 85 C, passives high
-   * - ag_cell gm at 80 uA (mS)
-     - ag_gm
-     - 0.917
-     - 0.668
-     - 0.917
-     - 0.674
-   * - bank top iba, ih (uA)
-     - bank_dc
-     - 100.3, 80.7
-     - 100.6, 80.8
-     - 100.3, 80.7
-     - 101.7, 81.1
-   * - buffer gain (dB), sink margin (mV), noise (uV rms)
-     - buf_ac
-     - -0.22, 68, 51
-     - -0.26, 177, 64
-     - -0.22, 68, 51
-     - -0.23, 483, 64
-   * - Q at the Q = 2 code, 10 MHz and top f0 codes
-     - q2
-     - 1.74, 1.44
-     - 2.22, 2.65
-     - 2.08, 2.16
-     - 1.92, 1.83
-   * - BP f0 at the top code (MHz)
-     - q2
-     - 32.5
-     - 27.9
-     - 39.7
-     - 22.8
-   * - start-up settling (us)
-     - startup
-     - 1.46
-     - 1.39
-     - 1.46
-     - 1.39
-
-With the passives swapped against the transistors, Q at the top f0 code lies within 1.83 to 2.16,
-which confirms that the spread of Q there follows the corner of the series resistors. The buffer's noise
-is above its own 60 uV target at 85 C, which no row binds.
+The crossings of the operating ranges were run outside CI with both VDGAs extracted (``make
+crossings``). Every binding row held at each of them, and the design notes give the table.
+Q at the Q = 2 and 10 MHz codes stayed within 1.728 to 2.164 over 30 samples at each crossing,
+THD within 1.24 %, and f0 at the top code at or above 23.2 MHz.
 
 Not yet shown
 -------------
 
-No block is drawn, so no figure comes from an extracted layout. The Python model of errors and
-noise, the code register with its Q decoder, and the OpenROAD flow are not built. These and the
-misses above are listed in signoff/pending.
+The Python model of errors and noise, the code register with its Q decoder, and the OpenROAD flow
+are not built. These and the misses above are listed in signoff/pending.

@@ -80,53 +80,119 @@ f0 at the top code short of margin
    20 MHz row. The bank's f0 lines now step by 6.25 uA (100 uA at the top code), which gives
    22.6 MHz with the clamps in place.
 
-Q spread over corners (open)
-   At the top f0 code the Q = 2 code reads 1.44 at ss_cold and 2.61 at ff_hot (q2). A lead resistor
+Q spread over corners with a poly lead
+   At the top f0 code the Q = 2 code read 1.44 at ss_cold and 2.61 at ff_hot (q2). A lead resistor
    cancels the lag only while R gmC C equals C_w, but res_high_po is 14 % high at the ss corners
    and 15 % low at the ff corners and rises with temperature by only 0.05 %/K, while gmC falls
-   with temperature. At the 10 MHz code the error is a third as large and the Q = 2 code stays
-   within 1.74 to 2.21. With the passives swapped against the transistors (ss with low passives,
-   ff with high ones) the top code reads 2.16 and 1.83, so the resistor's corner carries most of
-   the spread. A lead that tracks gmC, or much less lag to cancel, is needed.
+   with temperature. Under 30 samples the 10 MHz code left its window at ss_cold (8 of 30). The
+   poly lead was replaced by the tracking lead below.
 
 Tracking lead, attempt 1: replica source on z
-   The res_high_po lead was replaced by a triode pfet between z and the top plate, its gate set
-   by a diode replica whose source sat on z itself, so that the lead's Vsg followed z's own DC
-   level. Q at the Q = 2 and 10 MHz codes spanned 1.83 (ss_cold) to 2.21 (ff_hot), but with a
-   20 uA replica the sink's output conductance loaded z through the replica, and once the sink
-   was made long enough to hold its current at ss_cold (L = 8) it left triode there, z lost
-   its integrator and Q fell to 1.30 (q2, ss_cold). Any DC path into z is a loss term of the
-   integrator, so the replica moved back to vcm.
+   A triode pfet between z and the top plate, its gate set by a diode replica whose source sat on
+   z itself, so that the lead's Vsg followed z's own DC level. Q at the Q = 2 and 10 MHz codes
+   spanned 1.83 (ss_cold) to 2.21 (ff_hot) on the schematic, but the sink's output conductance
+   loaded z through the replica, and once the sink was made long enough to hold its current at
+   ss_cold (L = 8) it left saturation there, z lost its integrator and Q fell to 1.30 (q2,
+   ss_cold). Any DC path into z is a loss term of the integrator, so the replica moved to vcm.
 
 Tracking lead, attempt 2: replica at vcm, bootstrapped gate
-   lead_bias now holds one replica (8/0.5 at 20 uA) whose source and n-well sit on vcm, a push
-   source that returns the replica's current into vcm, and a wide uncascoded sink (320/8) that
-   keeps 97.4 % of its diode's current at ss_cold with 0.23 V across it (lead bench). Each
-   lead's gate is fed through five 0.42/20 nfets in triode (about 1 MOhm, the model ends at
-   L = 20) and is not decoupled, so its channel capacitance bootstraps it to z. On the schematic
-   Q at the 10 MHz code held 1.75 to 2.22 over 30 samples at every corner and q2_top missed only
-   at ff_hot (2.35). R gmC still moves by -8 to +14 % over the corners (lead bench), because the
-   triode conductance follows sqrt(mu I) while the doublet cells run in moderate inversion, so
-   the lead tracks temperature about a third as steeply as the cells' gm.
+   lead_bias holds one replica whose source and n-well sit on vcm, a push source that returns the
+   replica's 20 uA into vcm, and a wide uncascoded sink (320/8) that keeps 97.6 % of its diode's
+   current at ss_cold with 0.24 V across it (lead). Each lead's gate is fed through five 0.42/20
+   nfets in triode (about 1 MOhm, the kit's model ends at L = 20) and is not decoupled, so its
+   channel capacitance bootstraps it to z. On the schematic Q at the 10 MHz code held 1.75 to 2.22
+   over 30 samples at every corner. With both VDGAs extracted, the drawn wiring first added about
+   250 fF on z and 330 fF on w, and the filter missed the THD row (2.25 % at ff_cold) and, by one
+   sample in 150, q2_mismatch (2.33 at ff_hot).
+
+Second harmonic from the lead's body
+   With its n-well on vcm the lead's threshold moved with the z swing, and its conductance changed
+   by 22 % over z +- 70 mV even with the gate following z (lead). The n-well now sits on the top
+   plate, which follows z within the i R drop, so that term is gone (under 0.01 %). The well's
+   junction (about 50 fF) hangs on the top plate, in series with C, not on z. THD fell from 2.25
+   to 1.2 % at ff_cold on the extracted VDGAs.
 
 Q mismatch split by block
-   With mult raised to 1e6 on one block's devices at a time (30 samples, q2 at tt, schematic,
-   res_high_po lead replaced by the tracking lead), sigma(Q) of 0.068 split as: mirror bank 47 %
-   of the variance, CCVA cells 37 %, lead and its replica 15 %, cells A 14 % (the parts overlap
-   by 13 %). Cell A weighs far less than with the fixed lead, since its offset no longer moves the
-   lead's Vsg. The bank's n and p units were made four times larger at the same W/L (4/8 and
-   10/5), which took sigma to 0.057, and the replica doubled in area (0.052 at tt).
+   With mult raised to 1e6 on one group of devices at a time (q2, 30 samples, tt), the variance of
+   Q on the extracted VDGAs split as: cell A 62 %, of which its p reference MP7 alone 30 % and its
+   n doublets 19 %, cell B 27 %, lead_bias 21 %, the bank 7 %, cells C, the extra units and the
+   leads under 5 % each (the groups overlap). Cell A weighs more than with the first lead because
+   its offset moves z against vcm, and the lead's Vsg with it. Three changes followed: the p
+   reference of every unit runs at IB with the tails' own size (320/0.5 from a 48/2 n device), the
+   replica of lead_bias is four 48/0.5 devices in series (sixteen times the area), and the bank's
+   units are four times larger at the same W/L. sigma(Q) at tt fell from 0.085 to 0.038.
 
-Tracking lead, attempt 3: extracted VDGAs
-   With both VDGAs extracted, the drawn wiring and wells add about 250 fF on z and 330 fF on w,
-   so f0 at the top code fell to 19.7 MHz at ss_hot and Q at the 10 MHz code rose to 2.18 to
-   2.58. The lead was narrowed from 200 to 136 um (R about 480 Ohm), IU raised by 10 % to
-   6.875 uA, and kH at the Q = 2 code lowered from 7 to 6. Q at the 10 MHz code then reads 1.83
-   (ss_cold) to 2.19 (ff_hot) nominally and 1.711 to 2.3285 over 30 samples, one sample of 150
-   above the window at ff_hot (q2). The nominal spread (about +-9 %) and sigma(Q) of 3.2 % leave
-   no room: moving the centre down by 1.5 % puts ss_cold below 1.7. What is left is the MIM
-   corner (+-4 % of Q at the 10 MHz code, which no lead of this kind follows) and the lead's
-   temperature tracking.
+Second harmonic from the cells' p reference
+   Two ways to enlarge the p reference failed on distortion. An IB/4 device of 24/4 against the
+   48/2 diode shifted the p tails against the n tails and gave 2.4 % THD at ff_cold. Running the
+   reference at IB with the replica pair left at 9 um (four times the doublets' density) lifted
+   xr by about 50 mV and gave 4.1 % at ss_cold. With the replica pair at the doublets' density
+   (36 um each, 18 fF more on each input) THD is 0.56 to 0.95 % (thd, extracted).
+
+Tracking lead, attempt 3: retrim on the extracted VDGAs
+   The lead is 216/0.5 in 16 fingers, IU is 6.875 uA (10 % above the first circuit, for f0 at the
+   top code on the drawn VDGAs), and kH at the Q = 2 code is 8. Q at the 10 MHz code reads 1.84
+   (ss_cold) to 2.17 (ff_hot) and 1.725 to 2.216 over 30 samples at every corner, so q2 and
+   q2_mismatch are met. At the top f0 code Q reads 1.60 (ss_cold) to 2.48 (ff_hot), so the
+   project's row q2_top is missed. The residual is that of R23 in the design review: the lags
+   scale with 1/C and the lead does not, so the MIM corner alone moves Q at the top code by about
+   +-9 %, and R gmC still falls by about 15 % from cold to hot (lead), because the triode
+   conductance follows sqrt(mu I) while the doublet cells run in moderate inversion. Three
+   attempts are recorded (the poly lead, the tracking lead on the schematic, the tracking lead
+   retrimmed on the extracted VDGAs), and the row stands on the pending list.
+
+Drawn VDGA against the schematic's estimates
+   The schematic carried 10 fF of wiring on z, 20 fF on w and 40 fF on the bottom plate. The first
+   drawing extracted 250 fF on z (72 fF of it to vcm tracks beside it), 216 fF on w and 215 fF on
+   wf, and the filter's Q at the 10 MHz code rose to 2.18 to 2.58 with f0 at the top code down to
+   19.7 MHz at ss_hot. The routing was reworked (right column mirrored toward the trunks, signal
+   tracks on a 1.2 um pitch and 0.2 um wide, trunks cut to their stubs, the lead's drain straight
+   up to the top-plate bus), which left 189 fF on z, 91 fF on w, 137 fF on wf and 36 to 99 fF on
+   each doublet's common source as drawn now. The area grew from 43,715 to 64,645 um2 with the
+   routing and the larger p references. The bottom plate's 45 fF to vss matches its estimate.
+
+Merged fingers and the sample spread
+   Magic extracts each finger as its own transistor, so the filter's runs on the extracted VDGAs
+   took about four times as long as on the schematic. scripts/merge_fingers.py joins each
+   device's fingers into one device with nf fingers and keeps every capacitance; Q and f0 agree
+   with the finger-by-finger netlist within 0.1 %. The kit's mismatch model treats nf fingers like
+   one device, while separate fingers draw independently, so the merged netlist reads a wider
+   spread: sigma(Q) of 0.085 against 0.071 at tt in one comparison before the last changes. The
+   filter is signed off on the merged netlist, which is the pessimistic one for q2_mismatch.
+
+Crossings of the operating ranges
+   The shortest bench of each block and the filter's q2 (30 samples), tune and thd ran once
+   outside CI at the crossings that the ranges allow, with both VDGAs extracted: ``make
+   crossings``, which calls ``signoff sim runs/crossings.toml BENCHES --corner ss_cold,ss_hot --at
+   vdd=3.6``, the same with ``--corner ff_cold,ff_hot --at vdd=3.0``, the same on the corners
+   ss_cold_low_rc, ss_hot_low_rc, ff_cold_high_rc and ff_hot_high_rc of runs/crossings.toml (ss
+   devices with low passives, ff devices with high ones), and ``signoff sim signoff/vdga.toml
+   vdga_phase`` at the supply crossings. Every binding row held. q2_top missed at three of the
+   eight crossings, as it does at the corners.
+
+   ===================  ======  =========  ===========  =======  ======  =====  ==========  =======
+   crossing             Q       Q, 30      Q top code   f0 top   THD     lead   least tail  vdga
+                        10 MHz  samples                 (MHz)    (%)     (%)    80 uA (%)   phase
+   ===================  ======  =========  ===========  =======  ======  =====  ==========  =======
+   ss, -40 C, 3.6 V     1.845   1.728      1.598        33.6     0.66    99.4   99.1        -0.2
+   ss, 85 C, 3.6 V      1.951   1.852      1.843        23.6     0.74    99.9   99.4        -3.9
+   ff, -40 C, 3.0 V     2.010   1.858      2.029        42.6     0.73    98.8   98.4        -3.6
+   ff, 85 C, 3.0 V      2.111   2.164      2.318        29.3     0.67    99.6   98.9        -7.8
+   ss, -40 C, low RC    2.005   1.856      2.021        41.5     0.76    97.6   97.4
+   ss, 85 C, low RC     2.094   2.145      2.263        28.7     0.55    99.2   98.3
+   ff, -40 C, high RC   1.850   1.731      1.598        34.5     0.70    99.7   99.4
+   ff, 85 C, high RC    1.991   1.886      1.936        23.2     1.24    100.1  99.7
+   ===================  ======  =========  ===========  =======  ======  =====  ==========  =======
+
+   The samples column gives the sample furthest from 2. The lead column is lead_bias's replica
+   current against its diode, the tail column ag_window's least tail current, the last column
+   vdga_phase in degrees. Across the crossings the bank's top-code iba stayed within 110.0 to
+   112.2 uA and its H and L lines within 80.7 to 81.1 uA (bank_dc), the buffer's sink margin was
+   at least 60 mV (buf_ac, ss at 85 C with low passives), and w2's pole at the Q = 1 code lay
+   between 136 and 217 MHz (ccva_w). ag_window's 150 uA point fell to 94.5 % with ss devices and low
+   passives at -40 C, a current that no code uses since cell A runs at 110 uA at the top code.
+   The passives' crossings show the MIM corner's share of the Q spread: ss devices with low
+   passives read 2.005 at the 10 MHz code where ss_cold reads 1.842.
 
 Start-up limit cycle at the top codes
    After the 1 us supply ramp at the top f0 code and the Q = 2 code, the filter did not settle at
@@ -169,6 +235,10 @@ The planted fault was not caught at first
    Measurements now leave out the figure of a circuit that does not show the measured behaviour
    (the row is then missed), and exit with an error only on a missing or garbled input. The fault
    is aimed at q2, which it moves out of its window at every corner.
+
+Bank compliance read 11 %
+   After IU rose to 6.875 uA, bank_dc still held the f0 lines to 100 uA at the top code. The bench
+   now holds them to 110 uA (1.14 %).
 
 Bank compliance read 26 %
    After the f0 lines moved to 6.25 uA steps, bank_dc still held them to 80 uA at the top code.

@@ -20,8 +20,8 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - Top f0 code, Q of 2 and above, ff at -40 C. The w-node poles lag the loop by
        f0/fw each, the error is multiplied by 2Q, and the loop has right-half-plane poles.
      - high
-     - A res_high_po lead resistor in series with each floating capacitor on its bottom-plate
-       side, CCVA currents independent of the f0 code, Q capped at 2.
+     - A lead in series with each floating capacitor (first a res_high_po resistor, now the
+       tracking triode lead of R14), CCVA currents independent of the f0 code, Q capped at 2.
      - q2 at five corners and 30 mismatch samples; step, startup and ccva_loop at the top codes;
        block bench ccva_w prints C_w, fw and the resistance that cancels them. The model's rightmost
        loop pole is not built yet (pending).
@@ -127,8 +127,8 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - R is sized so that the two resistors cancel the sum of both w-node lags at the Q = 2
        code (ccva_w prints that value).
      - q2 prints Q at the top f0 code beside the 10 MHz code, held by the project's own row
-       q2_top at every corner. The row is missed at ss_cold (1.44) and ff_hot (2.61) and stands on
-       the pending list, because the resistor's corner and temperature do not follow gmC.
+       q2_top at every corner. With the tracking lead on the extracted VDGAs the row is still
+       missed at ss_cold (1.60) and ff_hot (2.48) and stands on the pending list (R23).
    * - R14
      - Q at the Q = 2 code leaves its window under mismatch at ss_cold and ff_hot, because the
        res_high_po lead follows the resistor corner while gmC follows process and temperature.
@@ -137,9 +137,9 @@ trials that followed. A finding whose test does not exist yet says so, and the p
        carries a bank current, fed through a high impedance and bootstrapped to z. The bank's
        units and the cells' IB/4 mirror were enlarged, and the Q code table retrimmed on the
        extracted VDGAs.
-     - q2 with 30 samples at every corner (q2_mismatch) and q2_top at every corner in CI; the
-       crossings, recorded in the design notes. Both rows stand on the pending list with their
-       best figures and three recorded attempts.
+     - q2 with 30 samples at every corner (q2_mismatch) in CI, met on the extracted VDGAs (1.725
+       to 2.216); q2_top at every corner, missed and pending with three recorded attempts; the
+       crossings, recorded in the design notes.
    * - R15
      - Isolated wells missing from the schematic: the n pairs' p-wells on their tails, the
        follower's p-well on out, the w clamp's n device in a p-well on w.

@@ -173,7 +173,7 @@ print overhead_ma ihx1_top_ua ilx1_top_ua >> figures.txt
 dc vout 0.6 1.5 0.01
 let worst = 0
 foreach line vsba1 vsba2
-  let err = vecmax(abs(i($line)/100u-1))*100
+  let err = vecmax(abs(i($line)/110u-1))*100
   if err > worst
     let worst = err
   end
@@ -200,7 +200,7 @@ print compliance_err_pct >> figures.txt
 dc vout 0.6 1.4 0.01
 let worst = 0
 foreach line vsba1 vsba2
-  let err = vecmax(abs(i($line)/100u-1))*100
+  let err = vecmax(abs(i($line)/110u-1))*100
   if err > worst
     let worst = err
   end

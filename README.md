@@ -9,39 +9,44 @@ The published form runs from +-1.5 V with 20 pF capacitors. Each Arbel-Goldminz 
         │ VDGA1 ├─────────────┤ VDGA2 ├─────┤
  w2 ───n└──┬────┘      w2 ───n└──┬────┘     │
            z1                    z2         │
- in2 ─R1─C1┘            in3 ─R2─C2┘         └── to n of VDGA1 and VDGA2
- iref, f0_code[3:0], qh[3:0], ql[3:0] ── mirror_bank ── cell currents, buffer and clamp bias
- vcm (1 kOhm from the bench) ──┬── gates of cells B and C, clamp_bias ── w_clamp on w1 and w2
+ in2 ─C1─lead1┘         in3 ─C2─lead2┘      └── to n of VDGA1 and VDGA2
+ iref, f0_code[3:0], qh[3:0], ql[3:0] ── mirror_bank ── cell currents, buffer, clamp and lead bias
+ vcm (1 kOhm from the bench) ──┬── gates of cells B and C, clamp_bias, lead_bias
                                └── 30 pF MIM ── vss
 ```
 
-Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C, with a res_high_po lead resistor in series with its capacitor on the capacitor's bottom-plate side. The resistor cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop, and the bottom plate hangs on the low-impedance side of it. A small MOS clamp on each w node stays off within vcm +- 0.3 V and returns, in overload, the current that cell C lacks where cell B has more units, which otherwise traps the filter in a limit cycle at the Q = 2 code. The datasheet (doc/datasheet.rst) gives ports, codes and the figures of every block.
+Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C. A triode pfet (the lead) sits between z and the capacitor's top plate and cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop. Its gate is set by a replica in lead_bias that carries a bank current at vcm's level, so that its resistance follows the cells' gm over process and supply, and is fed through about 1 MOhm, so that it rides on z. Its n-well sits on the top plate, so the z swing does not modulate it. The capacitor's bottom plate faces the driven pin. A small MOS clamp on each w node stays off within vcm +- 0.3 V and keeps the filter out of a limit cycle in overload. One VDGA is drawn in Magic (layout/vdga.tcl), and both VDGAs of the filter are simulated from its extraction. The datasheet (doc/datasheet.rst) gives ports, codes and the figures of every block.
+
+![the drawn VDGA](doc/vdga_layout.png)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff sim signoff/biquad.toml BENCH --corner CORNER` on the netlists that `make` writes; the whole set is rerun by `signoff run signoff/biquad.toml` in CI. Worst means the worst of the five corners.
+The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them.
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| BP f0, top f0 code | >= 20 MHz | 29.3 MHz | 22.6 MHz (ss_hot) | tune | met on the schematic |
-| f0 tuning ratio, Q = 1 code | >= 2.5 | 9.55 | 9.03 (ff_hot) | tune | met |
-| Q at the Q = 2 and 10 MHz codes | 1.7 to 2.3 | 1.99 | 1.74 (ss_cold), 2.21 (ff_hot) | q2 | met |
-| the same, 30 mismatch samples at tt | 1.7 to 2.3 | 1.85 to 2.11 | | q2 | met |
+| BP f0, top f0 code | >= 20 MHz | 30.9 MHz | 23.7 MHz (ss_hot) | tune | met, extracted VDGAs |
+| f0 tuning ratio, Q = 1 code | >= 2.5 | 10.3 | 9.61 (ff_hot) | tune | met |
+| Q at the Q = 2 and 10 MHz codes | 1.7 to 2.3 | 1.98 | 1.84 (ss_cold), 2.17 (ff_hot) | q2 | met |
+| the same, 30 mismatch samples at every corner | 1.7 to 2.3 | 1.86 to 2.05 | 1.725 (ss_cold), 2.216 (ff_hot) | q2 | met |
 | LP DC gain | within +-1 dB | -0.25 dB | -0.61 dB (ff_hot) | lp | met |
-| BP THD, 50 mV peak, 10 MHz and Q = 1 codes | <= 2 % | 0.43 % | 0.71 % (ff_hot) | thd | met |
-| LP noise, 100 kHz to 100 MHz (from .noise) | <= 400 uV rms | 207 uV | 224 uV (ss_hot) | noise | met |
-| supply power, top codes | <= 16 mW | 11.6 mW | (tt only) | power | met |
-| three-mode fit, worst deviation | <= 1 dB | 0.59 dB | (tt only) | modes | met |
-| least f0 step over the 16 codes | >= 1 % | 3.88 % | 3.75 % (ff_hot) | sweep | met |
-| ringing after a step, top codes | <= 0.5 | 0.035 | 0.084 (ff_hot) | step | met |
-| CCVA phase margin, top codes | >= 60 deg | 76.6 deg | 76.4 deg (ss_cold) | ccva_loop | met |
-| start-up settling, top codes | <= 10 us | 1.43 us | 1.46 us (ss_hot) | startup | met |
-| Q at the Q = 2 and top f0 codes (project row) | 1.7 to 2.3 | 1.97 | 1.44 (ss_cold), 2.61 (ff_hot) | q2 | missed |
-| least tail current over vcm +- 0.15 V, ss_cold (project rows) | >= 95 % | | 97.4 % (80 uA), 96.6 % (100 uA) | ag_window | met |
-| BP f0 at typical (stretch) | >= 30 MHz | 29.3 MHz | | tune | missed |
-| LP offset sigma, 30 samples (stretch) | <= 10 mV | 4.06 mV | | offset | met |
+| BP THD, 50 mV peak, 10 MHz and Q = 1 codes | <= 2 % | 0.56 % | 0.95 % (ff_hot) | thd | met |
+| LP noise, 100 kHz to 100 MHz (from .noise) | <= 400 uV rms | 159 uV | 173 uV (ss_hot) | noise | met |
+| supply power, top codes | <= 16 mW | 14.2 mW | (tt only) | power | met |
+| three-mode fit, worst deviation | <= 1 dB | 0.27 dB | (tt only) | modes | met |
+| least f0 step over the 16 codes | >= 1 % | 4.38 % | 4.11 % (ff_hot) | sweep | met |
+| ringing after a step, top codes | <= 0.5 | 0.039 | 0.080 (ff_hot) | step | met |
+| CCVA phase margin, both loops in place | >= 60 deg | 81.3 deg | 81.0 deg (ss_cold) | ccva_loop | met |
+| start-up settling, top codes | <= 10 us | 2.87 us | 3.25 us (ss_hot) | startup | met |
+| Q at the Q = 2 and top f0 codes (project row) | 1.7 to 2.3 | 1.92 | 1.60 (ss_cold), 2.48 (ff_hot) | q2 | missed |
+| least tail current over vcm +- 0.15 V (project rows) | >= 95 % | | 97.4 % (80 uA), 97.0 % (110 uA), ss_cold | ag_window | met, schematic |
+| lead_bias replica current (project row) | >= 97 % | | 97.6 % (ss_cold) | lead | met, schematic |
+| BP f0 at typical (stretch) | >= 30 MHz | 30.9 MHz | | tune | met, extracted VDGAs |
+| LP offset sigma, 30 samples (stretch) | <= 10 mV | 2.83 mV | | offset | met |
 
-The one miss of a row is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the corner and temperature of the series resistors do not follow gmC. At the 10 MHz code, which the specification binds, the error is a third as large. The model, the code register and its flow are not built yet, and no block is drawn, so f0 at the top code is judged on the schematic rather than on extracted VDGAs. signoff/pending lists all of these, together with the budgets of the plan and the block targets that the schematic misses (such as 29.3 MHz at the top code against a 33 MHz budget, and 0.49 to 0.63 pF on the w nodes against 0.4 pF), and doc/design_notes.rst gives the analysis.
+The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches 16 ports and every device, and the layout fault is caught. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner but ss_cold (-3.9 deg at tt, -9.8 deg at ff_hot). The run ends SIGNOFF OPEN.
+
+The one missed row of the filter is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the lags scale with 1/C and follow the MIM corner, which the lead does not, and the lead tracks the cells' gm over temperature only in part. At the 10 MHz code, which the specification binds, the same residual is a third as large. The model, the code register and its flow are not built yet. signoff/pending lists all of these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis and the crossings of the operating ranges.
 
 ![LP, BP and HP at tt](doc/modes_tt.png)
 
@@ -55,7 +60,7 @@ The second runs the tests: the measurement package's pytest cases, then the sign
 
     make test
 
-`make blocks` runs the block benches (Arbel-Goldminz cell, mirror bank, buffer, CCVA w nodes) and `make plots` remakes doc/modes_tt.png.
+`make blocks` runs the block benches (Arbel-Goldminz cell, its phase, mirror bank, buffer, CCVA w nodes, lead), `make crossings` runs the crossings of the operating ranges outside CI, `make signoff-vdga` signs off the drawn VDGA alone, and `make plots` and `make layout-plot` remake doc/modes_tt.png and doc/vdga_layout.png.
 
 One VDGA is drawn in Magic by layout/vdga.tcl, which places the kit's generated devices and wires them by computed coordinates (layout/ag_unit.tcl draws each Arbel-Goldminz unit from the size table at the top of vdga.tcl). `make layout` writes the .mag cells and the GDS under build/layout, `make lvs` writes the LVS netlists under build/lvs, `make layout-check` extracts the block and fails on a floating deep n-well or an untied substrate, which Magic's DRC and LVS let through, and `make layout-plot` remakes doc/vdga_layout.png. The drawn block has its own configuration, `signoff run signoff/vdga.toml -j 2`, with DRC, LVS, extraction, the excess phase row on the extracted block and a planted layout fault.
 
@@ -69,10 +74,12 @@ The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Python 3 w
 
 | Folder | Contents |
 |---|---|
-| layout/ | Magic Tcl scripts of the drawn VDGA |
+| layout/ | Magic Tcl scripts of the drawn VDGA (one Arbel-Goldminz unit, the whole VDGA) |
 | cells/ | leaf cells as xschem schematics (ag_cell and mirror_bank are typed out by the scripts beside them), ccva, vdga and biquad as SPICE |
 | benches/ | ngspice decks of the sign-off rows, the fixture, the code table (codes.inc), and block benches under blocks/ |
 | jamb_biquad/ | measurements taken from ngspice output (f0, Q, mode fit, THD, ringing, settling, loop gain, noise) |
-| tests/ | pytest cases of the measurements; tests/cases holds inputs written for them, tests/faults the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest cases of the measurements and of the finger merge; tests/cases holds inputs written for them, tests/faults the planted faults |
+| signoff/ | the configurations of the filter and of the drawn VDGA, the locked limits and the pending list |
+| runs/ | the configuration of the crossings, run outside CI |
+| scripts/ | the plots and the finger merge of the extracted VDGA |
 | doc/ | datasheet, design review, design notes, plots |
