@@ -141,6 +141,15 @@ Tracking lead, attempt 3: retrim on the extracted VDGAs
    attempts are recorded (the poly lead, the tracking lead on the schematic, the tracking lead
    retrimmed on the extracted VDGAs), and the row stands on the pending list.
 
+Q code table off by up to 7 %
+   With kH = 8 at the Q = 2 code, the Q = 1 code reads 1.058 at the 10 MHz code because the loop
+   keeps a residual lag there, and the codes q = 2 and 4 land 5.2 % below and 7.3 % above their
+   targets, since each extra line moves its unit by 10 uA (sweep, tt). A larger lead (200 um)
+   with kH = 9 brought the Q = 1 code to 1.045 but left q = 2 and 4 at +7.5 and +5.7 %, widened
+   sigma(Q) at the Q = 2 code to 0.048 and took q2_mismatch to within 0.016 of its lower limit,
+   so the 216 um lead with kH = 8 stays. Finer Q steps need finer extra units or the decoder of
+   the code register to weight them.
+
 Drawn VDGA against the schematic's estimates
    The schematic carried 10 fF of wiring on z, 20 fF on w and 40 fF on the bottom plate. The first
    drawing extracted 250 fF on z (72 fF of it to vcm tracks beside it), 216 fF on w and 215 fF on
