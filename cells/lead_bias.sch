@@ -203,3 +203,28 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {decoupling, inverted p mos cap of about 1 pf,} 60 -210 0 0 0.2 0.2 {}
 T {keeps each lead's feed from the other's} 60 -190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -300 0 0 {name=C2
+m=1
+value=20f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 -330 0 1 {name=l500 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1200 -270 0 1 {name=l501 sig_type=std_logic lab=vss}
+T {n-wells of the replica stack, about 150 um2 each at 0.12 ff/um2, left out of lvs} 1230 -310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1350 -300 0 0 {name=C3
+m=1
+value=20f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1350 -330 0 1 {name=l502 sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} 1350 -270 0 1 {name=l503 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 -300 0 0 {name=C4
+m=1
+value=20f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 -330 0 1 {name=l504 sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l505 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1650 -300 0 0 {name=C5
+m=1
+value=20f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 1650 -330 0 1 {name=l506 sig_type=std_logic lab=stack3}
+C {devices/lab_pin.sym} 1650 -270 0 1 {name=l507 sig_type=std_logic lab=vss}

@@ -96,3 +96,10 @@ C {devices/lab_pin.sym} -140 -100 0 0 {name=p16 lab=ib}
 C {devices/lab_pin.sym} -100 -130 0 1 {name=p17 lab=vss}
 C {devices/lab_pin.sym} -100 -100 0 1 {name=p18 lab=vss}
 C {devices/lab_pin.sym} -100 -70 0 1 {name=p19 lab=vss}
+C {devices/capa.sym} 600 -300 0 0 {name=C1
+m=1
+value=100f
+lvs_ignore=open}
+C {devices/lab_pin.sym} 600 -330 0 1 {name=l500 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 600 -270 0 1 {name=l501 sig_type=std_logic lab=vdd}
+T {junction of the follower's isolated p-well to its deep n-well, about 300 um2, left out of lvs} 630 -310 0 0 0.2 0.2 {}

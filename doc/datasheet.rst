@@ -44,6 +44,13 @@ wide uncascoded device (320/8) that holds 97.6 % of its diode's current with 0.2
 ss_cold, and a push source returns the replica's current into vcm, so the 1 kOhm from the bench
 carries no bias current. The capacitor's bottom plate faces the driven pin.
 
+The lag that the lead cancels is budgeted by its parts at the 10 MHz code (10.67 MHz, tt, block
+benches on the schematic): the w1 and w2 poles at 215 and 175 MHz (ccva_w, Q = 1 code) lag by
+0.050 and 0.061 rad, and each integrator's cells A and B add 0.0075 and 0.0047 rad of their own
+(ag_phase), 0.135 rad in all. The MIM corner moves the lags and not the lead, so it leaves Q times
+0.115 times that sum, 0.031 at the Q = 2 code, against the budget of 0.03; the drawn wiring adds
+to the lags, and the residual shows in Q over the corners.
+
 Overload clamp
 --------------
 

@@ -201,8 +201,12 @@ trials that followed. A finding whose test does not exist yet says so, and the p
    * - R24
      - The Q mismatch budget names no dominant term.
      - medium
-     - sigma(Q) split by block with mult, recorded in the design notes; the largest terms
-       enlarged.
+     - sigma(Q) split by block with mult on the extracted VDGAs (q2, 30 samples, tt, sigma(Q) of
+       0.085 before the fix): cell A 62 % of the variance (its p reference MP7 30 %, its n
+       doublets 19 %, its IB/4 device 7 %, its p doublets 8 %), cell B 27 %, lead_bias 21 %, the
+       bank 7 %, cells C, the extra units and the leads under 5 % each. Every cell's p reference
+       now runs at IB with the tails' size, lead_bias's replica is a stack of sixteen times the
+       area, and the bank's units are four times larger: sigma(Q) is 0.038 at tt (1.9 %).
      - q2 with 30 samples at every corner.
    * - R25
      - Trial of the bootstrapped lead: q2_top met nominally, one of 30 samples out at ss_cold.
@@ -213,7 +217,8 @@ trials that followed. A finding whose test does not exist yet says so, and the p
    * - R26
      - Where Q's mismatch comes from, measured with mult.
      - measured
-     - With the tracking lead cell A weighs 14 % of the variance, the bank 47 % and the CCVA
-       cells 37 %; the bank's units and the cells' IB/4 device were enlarged.
+     - On the schematic with a replica whose source sat on z, cell A weighed 14 %, the bank 47 %
+       and the CCVA cells 37 %; with the replica at vcm and the VDGAs extracted, cell A weighs
+       62 % again, as R24 gives.
      - As R24.
 
