@@ -131,4 +131,4 @@ value=50f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l200 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l201 sig_type=std_logic lab=vss}
-T {junction of the lead's n-well to the substrate, about 400 um2, left out of lvs} 330 -210 0 0 0.2 0.2 {}
+T {junction of the triode lead's n-well to the substrate, about 400 um2, left out of lvs} 330 -210 0 0 0.2 0.2 {}

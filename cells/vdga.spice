@@ -10,7 +10,7 @@ xccva z w wf vcm gp gn ibb ibbx ibc ibcx vdd vss ccva
 xlead z top glead vcm vdd vss lead
 
 * 4 pF floating capacitor as four 1 pF units (the generator stops at 30 um a side), top plate
-* (c0) on the lead and the metal 3 bottom plate on the driven pin
+* (c0) on the triode lead and the metal 3 bottom plate on the driven pin
 xcap1 top cap sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 xcap2 top cap sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 xcap3 top cap sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36

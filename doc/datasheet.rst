@@ -38,16 +38,16 @@ that its mismatch is small) whose source sits on vcm and which carries 20 uA fro
 lead's resistance therefore follows the cells' gm over process and supply, and in part over
 temperature (R gmC is 0.253 at tt, 0.274 at ss_cold and 0.238 at ss_hot, bench lead). The gate
 of each lead is fed through five 0.42/20 nfets in triode (about 1 MOhm) and is not decoupled, so
-it rides on z above about 1 MHz. The lead's n-well sits on the top plate, so the z swing leaves
+it rides on z above about 1 MHz. The triode lead's n-well sits on the top plate, so the z swing leaves
 its conductance unchanged (under 0.01 % over z +- 70 mV, bench lead). The replica's sink is a
 wide uncascoded device (320/8) that holds 97.6 % of its diode's current with 0.24 V across it at
 ss_cold, and a push source returns the replica's current into vcm, so the 1 kOhm from the bench
 carries no bias current. The capacitor's bottom plate faces the driven pin.
 
-The lag that the lead cancels is budgeted by its parts at the 10 MHz code (10.67 MHz, tt, block
+The lag that the triode lead cancels is budgeted by its parts at the 10 MHz code (10.67 MHz, tt, block
 benches on the schematic): the w1 and w2 poles at 215 and 175 MHz (ccva_w, Q = 1 code) lag by
 0.050 and 0.061 rad, and each integrator's cells A and B add 0.0075 and 0.0047 rad of their own
-(ag_phase), 0.135 rad in all. The MIM corner moves the lags and not the lead, so it leaves Q times
+(ag_phase), 0.135 rad in all. The MIM corner moves the lags and not the triode lead, so it leaves Q times
 0.115 times that sum, 0.031 at the Q = 2 code, against the budget of 0.03; the drawn wiring adds
 to the lags, and the residual shows in Q over the corners.
 
@@ -362,7 +362,7 @@ q = 7 (83.4 deg).
 
 The fit lets each mode keep its own passband gain. The fitted gains at tt are 0.96 (LP), 0.90
 (BP at its centre) and 0.81 (HP). BP and HP lose more than LP because the z-node capacitance
-(about 0.4 pF of cell B inputs, the lead's junctions and the drawn wiring) divides the signal that
+(about 0.4 pF of cell B inputs, the triode lead's junctions and the drawn wiring) divides the signal that
 enters through the capacitors.
 Above 70 MHz the LP stopband rises to about -23 dB at 300 MHz through feedthrough, as the plot
 shows.
@@ -403,8 +403,8 @@ Blocks
      - 2501, 306
      - ag_rz, ss_hot
    * - ag_cell
-     - least tail current over vcm +- 0.15 V at 80, 100, 150 uA (%)
-     - 97.4, 97.0, 94.5
+     - least tail current over vcm +- 0.15 V at 80, 110, 150 uA (%)
+     - 97.4, 96.8, 94.5
      - ag_window, ss_cold
    * - ag_cell
      - p-side and whole-stack headroom at 80 uA (V)
@@ -472,7 +472,7 @@ Blocks
      - buf_thd, tt
 
 The bank's currents read about 1.1 % high at tt because the bench's iref includes the current of
-its 10 MOhm source resistance. The lead is about 1.6 times the resistance that ccva_w asks at the
+its 10 MOhm source resistance. The triode lead is about 1.6 times the resistance that ccva_w asks at the
 Q = 2 code, because the drawn wiring on z and w adds lag of its own. It was sized on the whole
 filter with both VDGAs extracted.
 
@@ -480,12 +480,12 @@ Drawn VDGA
 ----------
 
 One VDGA is drawn by layout/vdga.tcl in Magic from the kit's device generators: cell A, cells B
-and C with their extra units side by side, the w clamp, the lead and its feed beside z, and the
+and C with their extra units side by side, the w clamp, the triode lead and its feed beside z, and the
 4 pF capacitor as four 22.36 um units with the bottom plate on the cap port. Each doublet is one
 diffusion of 16 fingers in the order A A B A A B A A. The n doublets sit in isolated p-wells on
 their common sources, the p doublets and the replica pair in n-wells on theirs. The block covers
 64,645 um2 and signs off in signoff/vdga.toml: no DRC error
-in KLayout's deck or Magic's full rules, LVS matched, and the planted layout fault (the lead's
+in KLayout's deck or Magic's full rules, LVS matched, and the planted layout fault (the triode lead's
 gate on z) caught by LVS.
 
 .. list-table:: Extracted wiring and well capacitance of the drawn VDGA

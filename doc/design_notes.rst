@@ -89,7 +89,7 @@ Q spread over corners with a poly lead
 
 Tracking lead, attempt 1: replica source on z
    A triode pfet between z and the top plate, its gate set by a diode replica whose source sat on
-   z itself, so that the lead's Vsg followed z's own DC level. Q at the Q = 2 and 10 MHz codes
+   z itself, so that the triode lead's Vsg followed z's own DC level. Q at the Q = 2 and 10 MHz codes
    spanned 1.83 (ss_cold) to 2.21 (ff_hot) on the schematic, but the sink's output conductance
    loaded z through the replica, and once the sink was made long enough to hold its current at
    ss_cold (L = 8) it left saturation there, z lost its integrator and Q fell to 1.30 (q2,
@@ -105,8 +105,8 @@ Tracking lead, attempt 2: replica at vcm, bootstrapped gate
    250 fF on z and 330 fF on w, and the filter missed the THD row (2.25 % at ff_cold) and, by one
    sample in 150, q2_mismatch (2.33 at ff_hot).
 
-Second harmonic from the lead's body
-   With its n-well on vcm the lead's threshold moved with the z swing, and its conductance changed
+Second harmonic from the triode lead's body
+   With its n-well on vcm the triode lead's threshold moved with the z swing, and its conductance changed
    by 22 % over z +- 70 mV even with the gate following z (lead). The n-well now sits on the top
    plate, which follows z within the i R drop, so that term is gone (under 0.01 %). The well's
    junction (about 50 fF) hangs on the top plate, in series with C, not on z. THD fell from 2.25
@@ -117,7 +117,7 @@ Q mismatch split by block
    Q on the extracted VDGAs split as: cell A 62 %, of which its p reference MP7 alone 30 % and its
    n doublets 19 %, cell B 27 %, lead_bias 21 %, the bank 7 %, cells C, the extra units and the
    leads under 5 % each (the groups overlap). Cell A weighs more than with the first lead because
-   its offset moves z against vcm, and the lead's Vsg with it. Three changes followed: the p
+   its offset moves z against vcm, and the triode lead's Vsg with it. Three changes followed: the p
    reference of every unit runs at IB with the tails' own size (320/0.5 from a 48/2 n device), the
    replica of lead_bias is four 48/0.5 devices in series (sixteen times the area), and the bank's
    units are four times larger at the same W/L. sigma(Q) at tt fell from 0.085 to 0.038.
@@ -130,12 +130,12 @@ Second harmonic from the cells' p reference
    (36 um each, 18 fF more on each input) THD is 0.56 to 0.95 % (thd, extracted).
 
 Tracking lead, attempt 3: retrim on the extracted VDGAs
-   The lead is 216/0.5 in 16 fingers, IU is 6.875 uA (10 % above the first circuit, for f0 at the
+   The triode lead is 216/0.5 in 16 fingers, IU is 6.875 uA (10 % above the first circuit, for f0 at the
    top code on the drawn VDGAs), and kH at the Q = 2 code is 8. Q at the 10 MHz code reads 1.84
    (ss_cold) to 2.17 (ff_hot) and 1.725 to 2.216 over 30 samples at every corner, so q2 and
    q2_mismatch are met. At the top f0 code Q reads 1.60 (ss_cold) to 2.48 (ff_hot), so the
    project's row q2_top is missed. The residual is that of R23 in the design review: the lags
-   scale with 1/C and the lead does not, so the MIM corner alone moves Q at the top code by about
+   scale with 1/C and the triode lead does not, so the MIM corner alone moves Q at the top code by about
    +-9 %, and R gmC still falls by about 15 % from cold to hot (lead), because the triode
    conductance follows sqrt(mu I) while the doublet cells run in moderate inversion. Three
    attempts are recorded (the poly lead, the tracking lead on the schematic, the tracking lead
@@ -155,7 +155,7 @@ Drawn VDGA against the schematic's estimates
    drawing extracted 250 fF on z (72 fF of it to vcm tracks beside it), 216 fF on w and 215 fF on
    wf, and the filter's Q at the 10 MHz code rose to 2.18 to 2.58 with f0 at the top code down to
    19.7 MHz at ss_hot. The routing was reworked (right column mirrored toward the trunks, signal
-   tracks on a 1.2 um pitch and 0.2 um wide, trunks cut to their stubs, the lead's drain straight
+   tracks on a 1.2 um pitch and 0.2 um wide, trunks cut to their stubs, the triode lead's drain straight
    up to the top-plate bus), which left 189 fF on z, 91 fF on w, 137 fF on wf and 36 to 99 fF on
    each doublet's common source as drawn now. The area grew from 43,715 to 64,645 um2 with the
    routing and the larger p references. The bottom plate's 45 fF to vss matches its estimate.
@@ -179,21 +179,21 @@ Crossings of the operating ranges
    vdga_phase`` at the supply crossings. Every binding row held. q2_top missed at three of the
    eight crossings, as it does at the corners.
 
-   ===================  ======  =========  ===========  =======  ======  =====  ==========  =======
-   crossing             Q       Q, 30      Q top code   f0 top   THD     lead   least tail  vdga
-                        10 MHz  samples                 (MHz)    (%)     (%)    80 uA (%)   phase
-   ===================  ======  =========  ===========  =======  ======  =====  ==========  =======
-   ss, -40 C, 3.6 V     1.845   1.728      1.598        33.6     0.66    99.4   99.1        -0.2
-   ss, 85 C, 3.6 V      1.951   1.852      1.843        23.6     0.74    99.9   99.4        -3.9
-   ff, -40 C, 3.0 V     2.010   1.858      2.029        42.6     0.73    98.8   98.4        -3.6
-   ff, 85 C, 3.0 V      2.111   2.164      2.318        29.3     0.67    99.6   98.9        -7.8
-   ss, -40 C, low RC    2.005   1.856      2.021        41.5     0.76    97.6   97.4
-   ss, 85 C, low RC     2.094   2.145      2.263        28.7     0.55    99.2   98.3
-   ff, -40 C, high RC   1.850   1.731      1.598        34.5     0.70    99.7   99.4
-   ff, 85 C, high RC    1.991   1.886      1.936        23.2     1.24    100.1  99.7
-   ===================  ======  =========  ===========  =======  ======  =====  ==========  =======
+   ==================  ======  =======  ==========  ======  ====  =======  ==========  =====
+   crossing            Q       Q, 30    Q top code  f0 top  THD   replica  least tail  vdga
+                       10 MHz  samples              (MHz)   (%)   (%)      80 uA (%)   phase
+   ==================  ======  =======  ==========  ======  ====  =======  ==========  =====
+   ss, -40 C, 3.6 V    1.845   1.728    1.598       33.6    0.66  99.4     99.1        -0.2
+   ss, 85 C, 3.6 V     1.951   1.852    1.843       23.6    0.74  99.9     99.4        -3.9
+   ff, -40 C, 3.0 V    2.010   1.858    2.029       42.6    0.73  98.8     98.4        -3.6
+   ff, 85 C, 3.0 V     2.111   2.164    2.318       29.3    0.67  99.6     98.9        -7.8
+   ss, -40 C, low RC   2.005   1.856    2.021       41.5    0.76  97.6     97.4
+   ss, 85 C, low RC    2.094   2.145    2.263       28.7    0.55  99.2     98.3
+   ff, -40 C, high RC  1.850   1.731    1.598       34.5    0.70  99.7     99.4
+   ff, 85 C, high RC   1.991   1.886    1.936       23.2    1.24  100.1    99.7
+   ==================  ======  =======  ==========  ======  ====  =======  ==========  =====
 
-   The samples column gives the sample furthest from 2. The lead column is lead_bias's replica
+   The samples column gives the sample furthest from 2. The replica column is lead_bias's replica
    current against its diode, the tail column ag_window's least tail current, the last column
    vdga_phase in degrees. Across the crossings the bank's top-code iba stayed within 110.0 to
    112.2 uA and its H and L lines within 80.7 to 81.1 uA (bank_dc), the buffer's sink margin was

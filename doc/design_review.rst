@@ -4,7 +4,7 @@ Design review
 The plan of the filter was reviewed against the requirements before any circuit was drawn. Each
 finding below is a failing case that was worked through by hand, with the fix taken into the plan
 and the test or run that shows it. R1 to R13 come from the first review, S1 and S2 from a second
-one, and R14 to R26 from the review of the first circuit, of the lead that answers it, and two
+one, and R14 to R26 from the review of the first circuit, of the triode lead that answers it, and two
 trials that followed. A finding whose test does not exist yet says so, and the part stands on the pending list.
 
 .. list-table::
@@ -118,8 +118,8 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - The H cell at the Q = 2 code is two units at the Q = 1 current each, so its density and
        headroom are those of the Q = 1 code.
      - Block bench ag_window at ss_cold at 80 uA, the current of each unit at every bound code,
-       and at 100 uA, cell A at the top f0 code, held by the project's rows window_unit (97.4 %)
-       and window_top (96.6 %).
+       and at 110 uA, cell A at the top f0 code, held by the project's rows window_unit (97.4 %)
+       and window_top (96.8 %).
    * - S2
      - A lead sized at the Q = 1 code overcompensates at the Q = 2 code, where gmC of VDGA2
        doubles, and the error grows with f0.
@@ -178,9 +178,9 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - A fixed-gate triode lead distorts with the z swing.
      - high
      - The gate is fed through five 0.42/20 nfets in triode (about 1 MOhm) and not decoupled,
-       so it rides on z. The lead's n-well sits on the top plate rather than on vcm, so the body
+       so it rides on z. The triode lead's n-well sits on the top plate rather than on vcm, so the body
        term is gone as well.
-     - thd at five corners and at the crossings; the lead bench prints the conductance change
+     - thd at five corners and at the crossings; bench lead prints the conductance change
        over z +- 70 mV with the gate moved and the n-well held.
    * - R21
      - lead_bias's replica current collapses at ss, -40 C and 3.0 V.
@@ -188,9 +188,9 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - A wide uncascoded sink (320/8) at 0.23 V, the diode of the same size.
      - Project row lead_replica at ss_cold (lead bench, at least 97 %).
    * - R22
-     - The lead's capacitance takes most of the f0 margin.
+     - The triode lead's capacitance takes most of the f0 margin.
      - high
-     - Bootstrapped gate, the lead narrowed to what the extracted loop needs, IU raised by 10 %.
+     - Bootstrapped gate, the triode lead narrowed to what the extracted loop needs, IU raised by 10 %.
      - tune at five corners on the extracted VDGAs.
    * - R23
      - Shrinking w alone cannot cancel the MIM-corner residual at the top code.

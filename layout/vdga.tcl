@@ -73,7 +73,7 @@ set y [expr {[lindex [dict get $uc bbox] 3] + $unit_gap}]
 set ucx [ag_unit CX $col_r $y $cell_bc {vcm wf w ibcx vdd vss} L {vcm vdd wf vss w ibcx}]
 unit_ports $ucx
 
-# lead row: channel, then the lead, the w clamp and the lead's gate feed
+# lead row: channel, then the triode lead, the w clamp and the triode lead's gate feed
 set misc_nets {vss vdd gn gp glead vcm w lg z}
 set ychan [expr {[lindex [dict get $ucx bbox] 3] + $unit_gap}]
 set mtracks [track_table $misc_nets $ychan 1 {w lg z}]
@@ -82,7 +82,7 @@ set yrow [expr {[lindex [track_extent $mtracks] 1] + 1.2}]
 track_reset
 set x [expr {$col_r + 1.5}]
 
-# The lead's drain (c0) rises straight to the top-plate bus above the row, so the top
+# The triode lead's drain (c0) rises straight to the top-plate bus above the row, so the top
 # plate has no track in the channel.
 lassign $lead w l nf
 lassign [mos_size p $w $l $nf] width height
@@ -97,7 +97,7 @@ foreach {net rx ys} [bar_risers $lead_dev $lead_bars] {
         riser $rx $ys [dict get $mtracks $net]
     }
 }
-# the lead's n-well rides on the top plate, so its body follows z
+# the triode lead's n-well rides on the top plate, so its body follows z
 lassign [mos_body $lead_dev] lead_bx lead_by
 set x [expr {$x + $width + 3.0}]
 set row_top [expr {$yrow + $height}]
@@ -115,8 +115,8 @@ set x [expr {$x + $width + 3.0}]
 if {$yrow + $height > $row_top} {set row_top [expr {$yrow + $height}]}
 
 # The feed is five long fingers in series (the kit's models stop at L = 20), too narrow for
-# bars: vias sit on its outer strips and gate pads, each net with its own riser. The lead's
-# gate takes the strip nearer the lead.
+# bars: vias sit on its outer strips and gate pads, each net with its own riser. The triode lead's
+# gate takes the strip nearer the triode lead.
 lassign $feed w l nf
 lassign [mos_size n $w $l $nf] width height
 set cx [expr {$x + $width / 2.0}]
@@ -139,7 +139,7 @@ riser $bx [list $by] [dict get $mtracks vss]
 if {$yrow + $height > $row_top} {set row_top [expr {$yrow + $height}]}
 
 # Capacitor units in a row above, top plates (c0) joined on an M4 bus below them, next to
-# the lead, and bottom plates (c1) on an M4 bus above, from the generator's via3 strip at
+# the triode lead, and bottom plates (c1) on an M4 bus above, from the generator's via3 strip at
 # each plate's right edge. Metal 3 stays away from the plates (capm.11), so no via lands
 # under the capacitor.
 set plate_w [expr {$mim_side + 1.86}]
@@ -200,7 +200,7 @@ dict for {net x} $trunks {
     dict set trunk_span $net $lo
 }
 
-# ports on the trunks' lower ends and the lead row's tracks; z is labelled but stays inside
+# ports on the trunks' lower ends and the row of the triode lead's tracks; z is labelled but stays inside
 dict for {net x} $trunks {
     set y [expr {[dict get $trunk_span $net] + 0.2}]
     if {$net eq "z"} {

@@ -34,7 +34,7 @@ set lo = "$&vlo"
 set hi = "$&vhi"
 
 * each doublet tail against its nominal IB over the window
-foreach current 80u 100u 150u
+foreach current 80u 110u 150u
   alter iib dc = $current
   dc vcmin $lo $hi 0.01
   let t1 = vecmin(abs(@m.xdut.xmn8.msky130_fd_pr__nfet_g5v0d10v5[id]))

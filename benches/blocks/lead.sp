@@ -11,7 +11,7 @@ vilb ilb_out ilb 0
 xlead_bias ilb vcm glead_ref vdd 0 lead_bias
 vcm vcm 0 {vdd / 2}
 
-* the lead with z held at its DC level and the top plate dv away
+* the triode lead with z held at its DC level and the top plate dv away
 xdut z top glead vcm vdd 0 lead
 
 * the gate moves with z at DC as the bootstrap moves it at f0, so only the body term is left

@@ -15,7 +15,7 @@ The published form runs from +-1.5 V with 20 pF capacitors. Each Arbel-Goldminz 
                                └── 30 pF MIM ── vss
 ```
 
-Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C. A triode pfet (the lead) sits between z and the capacitor's top plate and cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop. Its gate is set by a replica in lead_bias that carries a bank current at vcm's level, so that its resistance follows the cells' gm over process and supply, and is fed through about 1 MOhm, so that it rides on z. Its n-well sits on the top plate, so the z swing does not modulate it. The capacitor's bottom plate faces the driven pin. A small MOS clamp on each w node stays off within vcm +- 0.3 V and keeps the filter out of a limit cycle in overload. One VDGA is drawn in Magic (layout/vdga.tcl), and both VDGAs of the filter are simulated from its extraction. The datasheet (doc/datasheet.rst) gives ports, codes and the figures of every block.
+Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C. A triode pfet (the triode lead) sits between z and the capacitor's top plate and cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop. Its gate is set by a replica in lead_bias that carries a bank current at vcm's level, so that its resistance follows the cells' gm over process and supply, and is fed through about 1 MOhm, so that it rides on z. Its n-well sits on the top plate, so the z swing does not modulate it. The capacitor's bottom plate faces the driven pin. A small MOS clamp on each w node stays off within vcm +- 0.3 V and keeps the filter out of a limit cycle in overload. One VDGA is drawn in Magic (layout/vdga.tcl), and both VDGAs of the filter are simulated from its extraction. The datasheet (doc/datasheet.rst) gives ports, codes and the figures of every block.
 
 ![the drawn VDGA](doc/vdga_layout.png)
 
@@ -39,14 +39,14 @@ The figures below come from `signoff run signoff/biquad.toml` (the run that CI m
 | CCVA phase margin, both loops in place | >= 60 deg | 81.3 deg | 81.0 deg (ss_cold) | ccva_loop | met |
 | start-up settling, top codes | <= 10 us | 2.87 us | 3.25 us (ss_hot) | startup | met |
 | Q at the Q = 2 and top f0 codes (project row) | 1.7 to 2.3 | 1.92 | 1.60 (ss_cold), 2.48 (ff_hot) | q2 | missed |
-| least tail current over vcm +- 0.15 V (project rows) | >= 95 % | | 97.4 % (80 uA), 97.0 % (110 uA), ss_cold | ag_window | met, schematic |
+| least tail current over vcm +- 0.15 V (project rows) | >= 95 % | | 97.4 % (80 uA), 96.8 % (110 uA), ss_cold | ag_window | met, schematic |
 | lead_bias replica current (project row) | >= 97 % | | 97.6 % (ss_cold) | lead | met, schematic |
 | BP f0 at typical (stretch) | >= 30 MHz | 30.9 MHz | | tune | met, extracted VDGAs |
 | LP offset sigma, 30 samples (stretch) | <= 10 mV | 2.83 mV | | offset | met |
 
 The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches 16 ports and every device, and the layout fault is caught. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner but ss_cold (-3.9 deg at tt, -9.8 deg at ff_hot). The run ends SIGNOFF OPEN.
 
-The one missed row of the filter is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the lags scale with 1/C and follow the MIM corner, which the lead does not, and the lead tracks the cells' gm over temperature only in part. At the 10 MHz code, which the specification binds, the same residual is a third as large. The model, the code register and its flow are not built yet. signoff/pending lists all of these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis and the crossings of the operating ranges.
+The one missed row of the filter is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the lags scale with 1/C and follow the MIM corner, which the triode lead does not, and the triode lead tracks the cells' gm over temperature only in part. At the 10 MHz code, which the specification binds, the same residual is a third as large. The model, the code register and its flow are not built yet. signoff/pending lists all of these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis and the crossings of the operating ranges.
 
 ![LP, BP and HP at tt](doc/modes_tt.png)
 
