@@ -20,6 +20,7 @@ xbuffer w2 out ibuf vdd vss sf_buffer
 
 * vcm decoupling, keeps vcm an AC ground against the 1k from the bench
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=122 L=122
+* estimated routing of w1 and w2 between the VDGAs and the buffer, outside the drawn block
 cwire_w1 w1 vss 20f
 cwire_w2 w2 vss 30f
 .ends biquad

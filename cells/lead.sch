@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=top}
-T {triode lead, about 300 ohm, r = c_w / (gmc c)} 60 -210 0 0 0.2 0.2 {}
+T {triode lead, about 330 ohm at tt, sized on the extracted filter} 60 -210 0 0 0.2 0.2 {}
 T {n-well on the top plate, so the body follows z and only i r reaches it} 60 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MN1
 W=0.42

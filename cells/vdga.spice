@@ -6,7 +6,7 @@ xa p n z iba vdd vss ag_cell
 
 xccva z w wf vcm gp gn ibb ibbx ibc ibcx vdd vss ccva
 
-* lead from z to the top plate with its replica, cancels the w-node lag
+* triode lead from z to the top plate with its gate feed, cancels the w-node lag
 xlead z top glead vcm vdd vss lead
 
 * 4 pF floating capacitor as four 1 pF units (the generator stops at 30 um a side), top plate
