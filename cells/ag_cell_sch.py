@@ -68,21 +68,15 @@ out += texts
 # the whole filter; 50 fF is that diode at 150 um2 and 50 um of perimeter, reverse biased 1.65 V.
 # n-wells at 0.12 fF/um2, the extraction's own figure.
 wells = [
- ('C4', 'capa', -280, 640, 'sna', 'vdd', '50f', 0, 0, 'isolated p-well of doublet a, about 150 um2, deep n-well on vdd'),
- ('C5', 'capa',  480, 640, 'snb', 'vdd', '50f', 0, 0, 'isolated p-well of doublet b'),
- ('C1', 'capa', -280, -660, 'spa', 'vss', '30f', 0, 0, 'n-well of p doublet a, about 240 um2'),
- ('C2', 'capa',  480, -660, 'spb', 'vss', '30f', 0, 0, 'n-well of p doublet b'),
- ('C3', 'capa', -900, -660, 'xr', 'vss', '10f', 0, 0, 'n-well of the replica pair, about 80 um2'),
+ ('C4', -280, 640, 'sna', 'vdd', '50f', 'isolated p-well of doublet a, about 150 um2, deep n-well on vdd'),
+ ('C5',  480, 640, 'snb', 'vdd', '50f', 'isolated p-well of doublet b'),
+ ('C1', -280, -660, 'spa', 'vss', '30f', 'n-well of p doublet a, about 240 um2'),
+ ('C2',  480, -660, 'spb', 'vss', '30f', 'n-well of p doublet b'),
+ ('C3', -900, -660, 'xr', 'vss', '10f', 'n-well of the replica pair, about 80 um2'),
 ]
-for name, kind, x, y, top, bottom, model, area, perim, note in wells:
-    if kind == 'diode':
-        out.append('C {sky130_fd_pr/diode.sym} %d %d 0 0 {name=%s\nmodel=%s\narea=%g\nperim=%g\nspiceprefix=X\nlvs_ignore=open}'
-                   % (x, y, name, model, area, perim))
-        pins = ((0, 30, top), (0, -30, bottom))
-    else:
-        out.append('C {devices/capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nlvs_ignore=open}' % (x, y, name, model))
-        pins = ((0, -30, top), (0, 30, bottom))
-    for dx, dy, net in pins:
+for name, x, y, top, bottom, value, note in wells:
+    out.append('C {devices/capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nlvs_ignore=open}' % (x, y, name, value))
+    for dx, dy, net in ((0, -30, top), (0, 30, bottom)):
         label += 1
         out.append('C {devices/lab_pin.sym} %d %d 0 1 {name=l%d sig_type=std_logic lab=%s}' % (x + dx, y + dy, label, net))
     out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 30, y - 10))

@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the filter was designed, with its cause and its fix, or the
-reason it stays open. Figures are from the schematic, simulated by ``signoff sim`` on the bench
-named in the entry (the block benches of each cell, or q2, tune and startup for the filter), at
-tt unless a corner is named.
+reason it stays open. Figures are simulated by ``signoff sim`` on the bench named in the entry
+(the block benches of each cell, or q2, tune and startup for the filter), at tt unless a corner
+is named. They come from the schematic unless the entry says the VDGAs were extracted; block
+benches always run on the schematic.
 
 Arbel-Goldminz cell
 -------------------
@@ -94,6 +95,19 @@ Tracking lead, attempt 1: replica source on z
    loaded z through the replica, and once the sink was made long enough to hold its current at
    ss_cold (L = 8) it left saturation there, z lost its integrator and Q fell to 1.30 (q2,
    ss_cold). Any DC path into z is a loss term of the integrator, so the replica moved to vcm.
+
+Well junctions that lost the operating point
+   The kit's pw2dn diode model, placed on each isolated p-well, warned "IKR too small" and the
+   whole filter's operating point failed at every corner (q2, tune). Fixed capacitors at the
+   diode's value for the drawn area stand in (50 fF on each n doublet's p-well), marked
+   lvs_ignore, since extraction carries the wells as capacitance.
+
+Replica sink out of saturation at ss_cold
+   With an 80/1 sink under the lead's replica, the replica carried 93.1 % of its diode's current
+   at ss_cold (lead), because the sink's drain sits 0.23 V above vss while the diode's sits at
+   its Vgs. Widening it to 160/1 gave 93.1 % again, since the loss is channel-length modulation
+   rather than saturation. Longer channels, with the diode alike, gave 96.6 % (160/4), 96.9 %
+   (320/4) and 97.4 % (320/8); with the present replica 320/8 holds 97.6 %.
 
 Tracking lead, attempt 2: replica at vcm, bootstrapped gate
    lead_bias holds one replica whose source and n-well sit on vcm, a push source that returns the
@@ -245,6 +259,16 @@ The planted fault was not caught at first
    (the row is then missed), and exit with an error only on a missing or garbled input. The fault
    is aimed at q2, which it moves out of its window at every corner.
 
+Planted fault out of reach of the drawn VDGA
+   Once both VDGAs came from the extraction, a patch to cells/ccva.spice (cell C's inputs
+   swapped) no longer changed what the benches simulate, so the fault would not be caught. The
+   planted circuit fault now sits in cells/biquad.spice (VDGA2 given VDGA1's Q lines), which q2
+   catches at every corner (Q 1.13 to 1.31).
+
+Window row at the old top-code current
+   After IU rose to 6.875 uA, cell A runs at 110 uA at the top code while ag_window still held
+   the row at 100 uA. The bench now steps 80, 110 and 150 uA (96.8 % at 110 uA, ss_cold).
+
 Bank compliance read 11 %
    After IU rose to 6.875 uA, bank_dc still held the f0 lines to 100 uA at the top code. The bench
    now holds them to 110 uA (1.14 %).
@@ -259,7 +283,8 @@ CCVA loop probed on a copy
    to cell C's input wf, an ideal source in parallel with the link for the voltage injection and a
    current source on wf for the current injection. The filter's outer loop holds w below f0, so
    the loop gain in place is small at low frequency and peaks at 60 to 100 MHz, and the margin is read
-   where it falls through unity for the last time. The copy gave 76.6 degrees at tt.
+   where it falls through unity for the last time. The copy gave 76.6 degrees at tt. The table is
+   the first circuit's schematic; on the extracted VDGAs the worse loop reads 81.0 to 83.2 deg.
 
    .. list-table::
       :header-rows: 1
@@ -287,14 +312,16 @@ Step decay read a slow tail as damping
    At ss_cold the extremes about the record's final level were 2897, -885, 270, -106 and 4.3 uV,
    because a tail of about -20 uV moved the late crossings, and the ratio read 0.0015. The extremes
    are now taken about an exponential baseline fitted where the ringing has died out, with a time
-   constant no shorter than the stretch it is extrapolated over. The ratio reads 0.0099 at
+   constant no shorter than the stretch it is extrapolated over. On the first circuit's
+   schematic the ratio reads 0.0099 at
    ss_cold, 0.023 at ss_hot, 0.038 at tt, 0.053 at ff_cold and 0.085 at ff_hot, close to exp(-4 pi / sqrt(4 Q^2 - 1)) of the Q
    that q2 gives at the top code.
 
 Drive impedance of the step
    step was run with in1 through 1 mOhm and through 20 Ohm (``signoff sim signoff/biquad.toml
    step --corner tt,ff_cold,ff_hot --at source_ohm=0.001,20``). in1 drives a gate of cell A, so
-   the source resistance adds no lead to the loop, and the ratio moves by 0.2 % at most.
+   the source resistance adds no lead to the loop, and the ratio moves by 0.2 % at most (first
+   circuit, schematic).
 
    .. list-table::
       :header-rows: 1
