@@ -103,7 +103,7 @@ Well junctions that lost the operating point
    lvs_ignore, since extraction carries the wells as capacitance.
 
 Replica sink out of saturation at ss_cold
-   With an 80/1 sink under the lead's replica, the replica carried 93.1 % of its diode's current
+   With an 80/1 sink under the triode lead's replica, the replica carried 93.1 % of its diode's current
    at ss_cold (lead), because the sink's drain sits 0.23 V above vss while the diode's sits at
    its Vgs. Widening it to 160/1 gave 93.1 % again, since the loss is channel-length modulation
    rather than saturation. Longer channels, with the diode alike, gave 96.6 % (160/4), 96.9 %
