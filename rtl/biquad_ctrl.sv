@@ -1,0 +1,33 @@
+// Code register of jamb-biquad: loads the f0 code and the Q code together on one clock edge
+// (50 MHz) and drives the filter's code lines as static register outputs, the Q code already
+// decoded into the extra-unit lines qh and ql of the mirror bank.
+module biquad_ctrl (
+  input  logic       clk,      // 50 MHz
+  input  logic       rst_n,    // active low, asynchronous assertion
+  input  logic       load,     // loads f0_in and q_in together
+  input  logic [3:0] f0_in,
+  input  logic [2:0] q_in,
+  output logic [3:0] f0_code,  // IBA = IU (1 + f0_code)
+  output logic [3:0] qh,       // extra units of the H cells
+  output logic [3:0] ql        // extra units of the L cells
+);
+  // reset values: the 10 MHz code and the Q = 1 code, a stable filter
+  localparam logic [3:0] F0_10MHZ = 4'd3;
+
+  logic [3:0] kh, kl;
+
+  biquad_qdecode u_qdecode (.q(q_in), .kh(kh), .kl(kl));
+
+  // the decoded lines are registered, so every code line leaves a flip-flop and never glitches
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      f0_code <= F0_10MHZ;
+      qh      <= 4'd0;   // the Q = 1 code: no extra units
+      ql      <= 4'd0;
+    end else if (load) begin
+      f0_code <= f0_in;
+      qh      <= kh;
+      ql      <= kl;
+    end
+  end
+endmodule
