@@ -78,9 +78,18 @@ blocks: all
 	signoff sim $(CONFIG) ag_rz --corner ss_hot
 	signoff sim $(CONFIG) ag_window --corner ss_cold
 
-plots: all
-	signoff sim $(CONFIG) modes --corner tt
-	$(PYTHON) scripts/plot_modes.py build/signoff/biquad.sim.modes/spec/modes/tt doc/modes_tt.png
+# datasheet plots from two named runs; ss_hot and ff_cold bound f0 at every code over the
+# five corners (sweep), so they and tt are the corners of the code plots
+PLOT_RUNS := build/plots
+plots: all layout-plot
+	$(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) sweep --corner tt,ss_hot,ff_cold --out $(PLOT_RUNS)/sweep -j 2
+	signoff sim $(CONFIG) modes noise thd --corner tt --out $(PLOT_RUNS)/tt -j 2
+	$(PYTHON) scripts/plot_f0.py $(PLOT_RUNS)/sweep doc/f0_codes.png tt ss_hot ff_cold
+	$(PYTHON) scripts/plot_q.py $(PLOT_RUNS)/sweep doc/q_codes.png tt ss_hot ff_cold
+	$(PYTHON) scripts/plot_modes.py $(PLOT_RUNS)/tt doc/modes_tt.png tt
+	$(PYTHON) scripts/plot_noise.py $(PLOT_RUNS)/tt doc/noise_tt.png tt
+	$(PYTHON) scripts/plot_thd.py $(PLOT_RUNS)/tt doc/thd_tt.png tt
 
 # crossings of the operating ranges, outside CI: the shortest bench of each block and the
 # filter's q2 (30 samples), tune and thd

@@ -5,8 +5,8 @@ import numpy as np
 from . import CircuitFailure, MeasurementError
 
 
-def harmonics(time, signal, frequency, periods, count=9, points_per_period=128):
-    """Amplitudes of harmonics 1 to count over the last whole periods of the record."""
+def spectrum(time, signal, frequency, periods, points_per_period=128):
+    """(frequency, amplitude) of the last whole periods of the record, a bin every frequency / periods."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if frequency <= 0 or periods < 1:
         raise MeasurementError("the tone needs a positive frequency and one or more periods")
@@ -18,10 +18,16 @@ def harmonics(time, signal, frequency, periods, count=9, points_per_period=128):
 
     samples = periods * points_per_period
     uniform = start + np.arange(samples) * (periods / frequency) / samples
-    spectrum = np.fft.rfft(np.interp(uniform, time, signal)) * 2 / samples
-    if count * periods >= len(spectrum):
+    amplitude = np.abs(np.fft.rfft(np.interp(uniform, time, signal))) * 2 / samples
+    return np.arange(len(amplitude)) * frequency / periods, amplitude
+
+
+def harmonics(time, signal, frequency, periods, count=9, points_per_period=128):
+    """Amplitudes of harmonics 1 to count over the last whole periods of the record."""
+    amplitude = spectrum(time, signal, frequency, periods, points_per_period)[1]
+    if count * periods >= len(amplitude):
         raise MeasurementError("too few points a period for the harmonics asked")
-    return np.abs(spectrum[periods * np.arange(1, count + 1)])
+    return amplitude[periods * np.arange(1, count + 1)]
 
 
 def thd_pct(time, signal, frequency, periods, count=9):

@@ -34,3 +34,20 @@ def test_garbled_time_axis_fails():
     time, signal = tone()
     with pytest.raises(MeasurementError):
         distortion.thd_pct(time[::-1], signal, 10e6, periods=5)
+
+
+def test_spectrum_bins_and_levels():
+    time, signal = tone(second=0.02, third=0.004)
+    frequency, amplitude = distortion.spectrum(time, signal, 10e6, periods=5)
+    assert frequency[1] == pytest.approx(2e6)
+    assert frequency[10] == pytest.approx(20e6)
+    assert amplitude[5] == pytest.approx(0.05, rel=0.01)
+    assert amplitude[10] == pytest.approx(0.001, rel=0.03)
+    assert amplitude[15] == pytest.approx(0.0002, rel=0.05)
+    assert amplitude[7] < 1e-5
+
+
+def test_spectrum_of_a_short_record_fails():
+    time, signal = tone(periods=3)
+    with pytest.raises(MeasurementError):
+        distortion.spectrum(time, signal, 10e6, periods=5)
