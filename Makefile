@@ -7,7 +7,7 @@ CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots crossings clean lvs layout extracted layout-plot layout-check signoff-vdga
+.PHONY: all test pytest signoff typical blocks plots crossings clean lvs layout extracted layout-plot layout-check signoff-vdga flow
 
 all: $(NETLISTS) lvs layout extracted
 
@@ -91,6 +91,10 @@ crossings: all
 	-signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc --out build/crossings/passives
 	-signoff sim signoff/vdga.toml vdga_phase --corner ss_cold,ss_hot --at vdd=3.6 --out build/crossings/vdga_ss_3v6
 	-signoff sim signoff/vdga.toml vdga_phase --corner ff_cold,ff_hot --at vdd=3.0 --out build/crossings/vdga_ff_3v0
+
+# the code register through the stock OpenROAD flow, then OpenSTA at the slow and fast corners
+flow:
+	bash scripts/flow.sh build/flow
 
 clean:
 	rm -rf build

@@ -238,6 +238,17 @@ Start-up limit cycle at the top codes
    add about 30 fF to w. The filter now settles in 1.4 to 1.5 us at every corner, and Q and f0
    at the 10 MHz code moved by less than 2 % at tt.
 
+Code register
+-------------
+
+Synthesis without a delay target
+   The stock flow takes ABC's delay target from the SDC with a pattern that expects a number
+   after ``-period`` or ``set clk_period``. The first SDC set the period through another
+   variable, so the flow wrote an empty clock_period.txt and ABC mapped with no target, which
+   the synthesis log shows only by the absence of its "Setting clock period" line. A plain number would not be
+   right either, because the flow passes the SDC's 20 (ns) on as 20 ps. The design config now
+   sets ABC_CLOCK_PERIOD_IN_PS = 20000, and the log reads "Setting clock period to 20000".
+
 Benches
 -------
 
