@@ -7,7 +7,7 @@ CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots crossings clean lvs layout extracted layout-plot layout-check signoff-vdga flow
+.PHONY: all test pytest signoff typical blocks plots sweep crossings clean lvs layout extracted layout-plot layout-check signoff-vdga flow
 
 all: $(NETLISTS) lvs layout extracted
 
@@ -90,6 +90,19 @@ plots: all layout-plot
 	$(PYTHON) scripts/plot_modes.py $(PLOT_RUNS)/tt doc/modes_tt.png tt
 	$(PYTHON) scripts/plot_noise.py $(PLOT_RUNS)/tt doc/noise_tt.png tt
 	$(PYTHON) scripts/plot_thd.py $(PLOT_RUNS)/tt doc/thd_tt.png tt
+	$(PYTHON) scripts/plot_sweep.py runs/sweep/summary.json doc/model_sweep.png
+
+# every code under mismatch from the model: block parameters at tt and the two corners that
+# bound Q, without mismatch and over 30 samples, the transistors' Q at the Q = 2 code over the
+# f0 codes, then the model's draws; the table and its summary are committed under runs/sweep
+SWEEP_RUNS := build/sweep
+sweep: all
+	signoff sim runs/sweep.toml model_parameters q2_codes --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(SWEEP_RUNS)/nominal
+	signoff sim runs/sweep.toml model_parameters --corner tt,ss_cold,ff_hot --samples 30 -j 6 --out $(SWEEP_RUNS)/mismatch
+	@mkdir -p runs/sweep
+	$(PYTHON) -m jamb_biquad.sweep $(SWEEP_RUNS)/nominal $(SWEEP_RUNS)/mismatch runs/sweep/results.txt runs/sweep/summary.json
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_sweep.py runs/sweep/summary.json doc/model_sweep.png
 
 # crossings of the operating ranges, outside CI: the shortest bench of each block and the
 # filter's q2 (30 samples), tune and thd

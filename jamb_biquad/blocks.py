@@ -88,10 +88,10 @@ def run_cells(folder, environment, f0_codes, q_codes, with_noise):
     lines = ["save i(va1) i(va2) i(vh1) i(vl1) i(vh2) i(vl2) v(out)"]
     for code in f0_codes:
         lines += [f"alterparam f0_code = {code}", f"alterparam q_code = {named['q1']}", "reset",
-                  "ac lin 2 100k 10meg", f"wrdata gm_f0_{code}.txt i(va1) i(va2)"]
+                  "ac dec 5 100k 10meg", f"wrdata gm_f0_{code}.txt i(va1) i(va2)"]
     for code in q_codes:
         lines += [f"alterparam f0_code = {named['f0_10mhz']}", f"alterparam q_code = {code}", "reset",
-                  "ac lin 2 100k 10meg", f"wrdata gm_q_{code}.txt i(vh1) i(vl1) i(vh2) i(vl2)"]
+                  "ac dec 5 100k 10meg", f"wrdata gm_q_{code}.txt i(vh1) i(vl1) i(vh2) i(vl2)"]
     if with_noise:
         lines += [f"alterparam f0_code = {named['f0_10mhz']}", f"alterparam q_code = {named['q1']}", "reset"]
         for cell, node in (("a", "na1"), ("b", "nh1"), ("c", "nl1"), ("buffer", "out")):
@@ -103,11 +103,15 @@ def run_cells(folder, environment, f0_codes, q_codes, with_noise):
     simulate(folder, "cells", deck("cells", "\n".join(lines) + "\n", environment))
 
 
-def run_vdga(folder, environment, q_code):
-    named = codes()
-    tag = f"q{q_code}"
+def _tag(q_code, f0_code):
+    return f"q{q_code}" if f0_code == codes()["f0_10mhz"] else f"q{q_code}_f{f0_code}"
+
+
+def run_vdga(folder, environment, q_code, f0_code=None):
+    f0_code = codes()["f0_10mhz"] if f0_code is None else f0_code
+    tag = _tag(q_code, f0_code)
     lines = ["save v(xv1.z) v(w1) v(xv2.z) v(w2) i(vp1) i(vn1) i(vp2) i(vn2)",
-             f"alterparam f0_code = {named['f0_10mhz']}", f"alterparam q_code = {q_code}", "reset"]
+             f"alterparam f0_code = {f0_code}", f"alterparam q_code = {q_code}", "reset"]
     runs = (("iz1", "v(xv1.z) v(w1)"), ("iw1", "v(w1)"), ("vp1", "v(xv1.z) i(vp1)"), ("vn1", "v(xv1.z) i(vn1)"),
             ("iz2", "v(xv2.z) v(w2)"), ("iw2", "v(w2)"), ("vp2", "v(xv2.z) i(vp2)"), ("vn2", "v(xv2.z) i(vn2)"))
     previous = None
@@ -178,9 +182,11 @@ def cell_gms(folder, f0_codes, q_codes):
     return gm, phase
 
 
-def vdga_parameters(folder, q_code, capacitor):
-    """Model parameters of both VDGAs at one Q code, from the injections into the drawn VDGAs."""
-    tag, omega = f"q{q_code}", 2 * math.pi * REFERENCE_HZ
+def vdga_parameters(folder, q_code, capacitor, f0_code=None, reference_hz=REFERENCE_HZ):
+    """Model parameters of both VDGAs at one code, from the injections into the drawn VDGAs; the
+    phases and the reactive parts are read at reference_hz, near the code's f0."""
+    f0_code = codes()["f0_10mhz"] if f0_code is None else f0_code
+    tag, omega = _tag(q_code, f0_code), 2 * math.pi * reference_hz
     result = {}
     for k in (1, 2):
         frequency, columns = _table(folder, f"iz{k}_{tag}.txt")
@@ -195,7 +201,7 @@ def vdga_parameters(folder, q_code, capacitor):
         gm_an = -tables.column(columns, f"v(xv{k}.z)") * y_z
         c_n = -np.imag(tables.column(columns, f"i(vn{k})")) / (2 * math.pi * frequency)
 
-        low, high = (lambda values: _at(frequency, values, 1e5)), (lambda values: _at(frequency, values, REFERENCE_HZ))
+        low, high = (lambda values: _at(frequency, values, 1e5)), (lambda values: _at(frequency, values, reference_hz))
         g_z = float(np.real(low(y_z)))
         # Re Yz - g_z = w^2 C^2 R / (1 + (w C R)^2) at the reference, solved for the smaller R
         excess = float(np.real(high(y_z))) - g_z
@@ -207,11 +213,18 @@ def vdga_parameters(folder, q_code, capacitor):
         g_w = float(np.real(low(y_w)))
         c_w = float(np.imag(high(y_w))) / omega
         gm_b_ref = high(beta) * high(y_w)
+        phases = {"cell A from p": -np.angle(high(gm_a)), "cell A from n": -np.angle(high(gm_an)),
+                  "cell B": -np.angle(gm_b_ref)}
+        for name, phase in phases.items():
+            # a path's own phase is a few degrees; half a turn is a sign slip, a quarter a broken path
+            if abs(phase) > math.pi / 4:
+                raise MeasurementError(f"VDGA{k}: {name} turns by {math.degrees(phase):.0f} deg at {reference_hz:.3g} Hz")
         result[k] = {
-            "gm_a": float(abs(np.real(low(gm_a)))), "phase_a": float(-np.angle(high(gm_a))),
-            "phase_an": float(-np.angle(high(gm_an))),
+            "gm_a": float(abs(np.real(low(gm_a)))),
+            "tau_a": model.delay_from_phase(float(phases["cell A from p"]), omega),
+            "tau_an": model.delay_from_phase(float(phases["cell A from n"]), omega),
             "g_z": g_z, "c_z": c_z, "r": r, "c": capacitor,
-            "gm_b": float(abs(np.real(low(beta) * low(y_w)))), "phase_b": float(-np.angle(gm_b_ref)),
+            "gm_b": float(abs(np.real(low(beta) * low(y_w)))), "tau_b": model.delay_from_phase(float(phases["cell B"]), omega),
             "g_w": g_w, "c_w": c_w,
             "c_in_p": float(high(c_p)), "c_in_n": float(high(c_n)),
         }
@@ -226,9 +239,7 @@ def loaded(parameters):
     second["c_w"] += first["c_in_n"] + second["c_in_n"]
     return [model.Vdga(gm_a=p["gm_a"], c=p["c"], c_z=p["c_z"], g_z=p["g_z"], r=p["r"], gm_b=p["gm_b"],
                        g_w=p["g_w"], c_w=p["c_w"],
-                       tau_a=model.delay_from_phase(p["phase_a"], 2 * math.pi * REFERENCE_HZ),
-                       tau_an=model.delay_from_phase(p["phase_an"], 2 * math.pi * REFERENCE_HZ),
-                       tau_b=model.delay_from_phase(p["phase_b"], 2 * math.pi * REFERENCE_HZ))
+                       tau_a=p["tau_a"], tau_an=p["tau_an"], tau_b=p["tau_b"])
             for p in (first, second)]
 
 

@@ -52,14 +52,16 @@ def test_vdga_parameters_recover_a_known_vdga(tmp_path):
             assert found[k][name] == pytest.approx(KNOWN[name], rel=0.01), name
         # the gm of cell B is read at 100 kHz, where its own delay has not yet set in
         assert found[k]["gm_b"] == pytest.approx(KNOWN["gm_b"], rel=0.01)
-        for name in ("phase_a", "phase_an", "phase_b"):
-            assert found[k][name] == pytest.approx(KNOWN[name], abs=math.radians(0.05)), name
+        omega = 2 * math.pi * blocks.REFERENCE_HZ
+        for name in ("a", "an", "b"):
+            tau = math.tan(KNOWN[f"phase_{name}"]) / omega
+            assert found[k][f"tau_{name}"] == pytest.approx(tau, rel=0.02), name
 
 
-def test_a_wrong_sign_on_the_n_path_shows_as_half_a_turn(tmp_path):
+def test_a_wrong_sign_on_the_n_path_fails(tmp_path):
     _fixture_tables(tmp_path, "q3", swap_n_sign=True)
-    found = blocks.vdga_parameters(tmp_path, 3, KNOWN["c"])
-    assert abs(found[1]["phase_an"]) > math.radians(170)
+    with pytest.raises(MeasurementError, match="half a turn|turns by"):
+        blocks.vdga_parameters(tmp_path, 3, KNOWN["c"])
 
 
 def test_loaded_vdgas_carry_the_filter_inputs_on_w(tmp_path):
