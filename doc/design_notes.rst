@@ -238,6 +238,36 @@ Start-up limit cycle at the top codes
    add about 30 fF to w. The filter now settles in 1.4 to 1.5 us at every corner, and Q and f0
    at the 10 MHz code moved by less than 2 % at tt.
 
+Model
+-----
+
+Cell A's n path given the phase of its p path
+   The first model gave both inputs of cell A the phase that the drawn VDGA shows from p, a lag
+   of 2.6 deg at 10 MHz (bench model, tt). It read Q = 2.36 at the Q = 2 and 10 MHz codes where
+   the filter gives 1.98, and f0 4.9 % high, just inside the 5 % row. From n the same cell leads
+   by 1.5 deg, because the gate-drain capacitance of the n-side devices feeds the input forward
+   with the sign of the output current, where from p it opposes it. The fixture now drives p and
+   n in turn, and the model carries each path with its own delay. Q then agreed within 4 % and
+   f0 within 1.5 % at every corner.
+
+A loop pole that was a shared factor
+   The first characteristic polynomial multiplied the three terms of 1 + Tn2 + Tp2 Tn1 by the
+   product of their denominators, which left the z node's own pole (g_z over the capacitance,
+   -0.2 per us) as a root. It passed for the rightmost loop pole. The polynomial is now taken
+   over the least common denominator, and the rightmost pole is that of the complex pair
+   (-32 per us at the Q = 1 code, tt).
+
+Q at ff_hot and the top f0 codes
+   The model reads Q at the Q = 2 code within 3 % of the transistors at tt and ss_cold over all
+   16 f0 codes (make sweep), and at ff_hot within 4 % up to f0 code 1, but then up to 15 % above
+   them (2.85 against 2.48 at the top code). The fixture measured directly at the top code gives
+   the same 2.86, so the scaling of the block parameters over the codes is not the cause. With
+   an ideal vcm (1 uF on vcm, q2_codes with that capacitor added, outside the project's files)
+   the filter reads 2.53 at the top code, so the vcm coupling that the model leaves out explains
+   2 % of it. The rest is not isolated. The fixture holds every cell A input on an ideal source,
+   so it misses the coupling from z back to w through the gate-drain capacitance of cell A, which
+   grows with frequency. This stays as a limit of the model, stated in the datasheet.
+
 Code register
 -------------
 

@@ -23,8 +23,9 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - A lead in series with each floating capacitor (first a res_high_po resistor, now the
        tracking triode lead of R14), CCVA currents independent of the f0 code, Q capped at 2.
      - q2 at five corners and 30 mismatch samples; step, startup and ccva_loop at the top codes;
-       block bench ccva_w prints C_w, fw and the resistance that cancels them. The model's rightmost
-       loop pole is not built yet (pending).
+       block bench ccva_w prints C_w, fw and the resistance that cancels them; make sweep prints
+       the model's rightmost loop pole over all 128 codes and the mismatch draws at tt, ss_cold
+       and ff_hot (runs/sweep/results.txt).
    * - R2
      - LP at the Q = 2 code with in1 away from vcm: the L cell of VDGA2 cannot carry the current
        that the loop asks, so the z nodes run to a rail.
@@ -85,7 +86,9 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - A model with r_w but no w-node capacitance misses the loop's Q boost.
      - medium
      - The model takes C_w and R from block benches and reports Q and the rightmost loop pole.
-     - Not built yet (pending).
+     - Bench model at five corners prints the model's f0, Q and noise beside the transistors' at
+       the 10 MHz code (row model_agreement); make sweep compares the model's Q at the Q = 2 code
+       over the 16 f0 codes with the transistors (bench q2_codes) at tt, ss_cold and ff_hot.
    * - R10
      - About one CPU-hour of benches, and an oscillating deck forces tiny time steps.
      - low
@@ -219,6 +222,7 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - measured
      - On the schematic with a replica whose source sat on z, cell A weighed 14 %, the bank 47 %
        and the CCVA cells 37 %; with the replica at vcm and the VDGAs extracted, cell A weighs
-       62 % again, as R24 gives.
-     - As R24.
+       62 % again, as R24 gives. The model's sweep draws each block parameter alone and has no
+       offset term, so it does not carry cell A's offset through the CCVAs.
+     - As R24; make sweep prints the model's spread of Q beside it, without the offset term.
 
