@@ -7,7 +7,7 @@ CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test pytest signoff typical blocks plots crossings clean lvs layout extracted layout-plot layout-check signoff-vdga
+.PHONY: all test pytest signoff typical blocks plots crossings clean lvs layout extracted layout-plot layout-check signoff-vdga rtl logic
 
 all: $(NETLISTS) lvs layout extracted
 
@@ -67,6 +67,14 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/vdga.toml
+
+# The Q decoder and the reset codes are typed out from the code table. Nothing else remakes
+# them, so that the logic bench judges the committed RTL.
+rtl:
+	$(PYTHON) scripts/qdecode_sv.py benches/codes.inc rtl
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # the filter's main job at typical: the three modes and the tuning figures
 typical: all

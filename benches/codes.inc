@@ -6,6 +6,8 @@
 .param q2 = 7
 
 * extra-unit lines of each Q code: kh raises gmH (q above 3), kl raises gmL (q below 3)
+* the code register's decoder and reset codes are typed out from this table (make rtl), whose
+* script reads kh and kl only as chains of 'q == N ? M' that end in a default
 .func kh(q) = {q == 7 ? 8 : q == 6 ? 5 : q == 5 ? 2 : q == 4 ? 1 : 0}
 .func kl(q) = {q == 0 ? 6 : q == 1 ? 3 : q == 2 ? 2 : 0}
 .func bit(n, k) = {floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1))}

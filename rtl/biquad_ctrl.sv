@@ -11,19 +11,17 @@ module biquad_ctrl (
   output logic [3:0] qh,       // extra units of the H cells
   output logic [3:0] ql        // extra units of the L cells
 );
-  // reset values: the 10 MHz code and the Q = 1 code, a stable filter
-  localparam logic [3:0] F0_10MHZ = 4'd3;
-
   logic [3:0] kh, kl;
 
   biquad_qdecode u_qdecode (.q(q_in), .kh(kh), .kl(kl));
 
   // the decoded lines are registered, so every code line leaves a flip-flop and never glitches
   always_ff @(posedge clk or negedge rst_n) begin
+    // reset to the 10 MHz and Q = 1 codes of the code table, a stable filter
     if (!rst_n) begin
-      f0_code <= F0_10MHZ;
-      qh      <= 4'd0;   // the Q = 1 code: no extra units
-      ql      <= 4'd0;
+      f0_code <= biquad_codes::F0_RESET;
+      qh      <= biquad_codes::KH_RESET;
+      ql      <= biquad_codes::KL_RESET;
     end else if (load) begin
       f0_code <= f0_in;
       qh      <= kh;
