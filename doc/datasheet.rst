@@ -158,8 +158,9 @@ Each H and L cell is two Arbel-Goldminz units, a base unit at I1 = 80 uA and an 
 current the decoded Q lines set. The Q = 1 code (q = 3) leaves both extra units off, so the H
 and L cells are equal. Above it the extra H unit rises and below it the extra L unit. The smaller
 of the two cells therefore always stays at the Q = 1 current, and at the Q = 2 code (q = 7) the H
-cell is two units at nearly equal density. The code register holds the decoder from q to the lines
-(it is not built yet), and the benches drive the lines from the table in benches/codes.inc.
+cell is two units at nearly equal density. The benches drive the lines from the table in
+benches/codes.inc, and the decoder of the code register (rtl/biquad_qdecode.sv) is typed out from
+the same table. The logic bench compares the two after every clock and reset edge.
 
 .. list-table:: Q codes, measured at the 10 MHz code (bench sweep)
    :header-rows: 1
@@ -529,5 +530,5 @@ THD within 1.24 %, and f0 at the top code at or above 23.2 MHz.
 Not yet shown
 -------------
 
-The Python model of errors and noise, the code register with its Q decoder, and the OpenROAD flow
-are not built. These and the misses above are listed in signoff/pending.
+The Python model of errors and noise and the code register's OpenROAD flow are not built. These
+and the misses above are listed in signoff/pending.

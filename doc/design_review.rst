@@ -109,8 +109,8 @@ trials that followed. A finding whose test does not exist yet says so, and the p
      - Code switches at branch sources near vss. Each H and L cell is two Arbel-Goldminz units, a
        base unit at the Q = 1 current and an extra unit whose current the decoded lines set, so
        the Q = 2 code is two equal units.
-     - sweep prints Q at every Q code at the 10 MHz code. The logic bench that compares the
-       decoder with benches/codes.inc is not built yet (pending).
+     - sweep prints Q at every Q code at the 10 MHz code. The logic bench compares the decoder
+       of the code register with benches/codes.inc as ngspice reads it.
    * - S1
      - ss, -40 C, 3.0 V, Q = 2 code: an H cell with three to four times the Q = 1 current runs
        out of p-side headroom.

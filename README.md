@@ -46,7 +46,7 @@ The figures below come from `signoff run signoff/biquad.toml` (the run that CI m
 
 The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches 16 ports and every device, and the layout fault is caught. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner but ss_cold (-3.9 deg at tt, -9.8 deg at ff_hot). The run ends SIGNOFF OPEN.
 
-The one missed row of the filter is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the lags scale with 1/C and follow the MIM corner, which the triode lead does not, and the triode lead tracks the cells' gm over temperature only in part. At the 10 MHz code, which the specification binds, the same residual is a third as large. The model, the code register and its flow are not built yet. signoff/pending lists all of these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis and the crossings of the operating ranges.
+The one missed row of the filter is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the lags scale with 1/C and follow the MIM corner, which the triode lead does not, and the triode lead tracks the cells' gm over temperature only in part. At the 10 MHz code, which the specification binds, the same residual is a third as large. The model and the code register's flow are not built yet. signoff/pending lists all of these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis and the crossings of the operating ranges.
 
 ![LP, BP and HP at tt](doc/modes_tt.png)
 
@@ -62,13 +62,15 @@ The second runs the tests: the measurement package's pytest cases, then the sign
 
 `make blocks` runs the block benches (Arbel-Goldminz cell, its phase, mirror bank, buffer, CCVA w nodes, lead), `make crossings` runs the crossings of the operating ranges outside CI, `make signoff-vdga` signs off the drawn VDGA alone, and `make plots` and `make layout-plot` remake doc/modes_tt.png and doc/vdga_layout.png.
 
+The code register's Q decoder and reset codes are typed out from benches/codes.inc by `make rtl`, and the result is committed. `make logic` runs the logic bench, which compiles the committed RTL in Icarus and compares it after every clock and reset edge with a model whose table ngspice reads from the same benches/codes.inc.
+
 One VDGA is drawn in Magic by layout/vdga.tcl, which places the kit's generated devices and wires them by computed coordinates (layout/ag_unit.tcl draws each Arbel-Goldminz unit from the size table at the top of vdga.tcl). `make layout` writes the .mag cells and the GDS under build/layout, `make lvs` writes the LVS netlists under build/lvs, `make layout-check` extracts the block and fails on a floating deep n-well or an untied substrate, which Magic's DRC and LVS let through, and `make layout-plot` remakes doc/vdga_layout.png. The drawn block has its own configuration, `signoff run signoff/vdga.toml -j 2`, with DRC, LVS, extraction, the excess phase row on the extracted block and a planted layout fault.
 
 ![drawn VDGA](doc/vdga_layout.png)
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest (matplotlib and KLayout's Python module for the plots only), and the machine's `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS there is signed off. The filter is SIGNOFF OPEN today: every item that fails is on signoff/pending, and CI prints that list. .ci/run installs the Python packages and Debian's make, patch and rsync, checks that the tools are there, and calls `make all` (netlists, layout, LVS netlists and extraction) and `make test` (pytest, then `signoff run` of both configurations with their planted faults). It prints the run's time at its end as "whole run". On a clean clone with an empty HOME on 8 cores, the whole run took 230 s, and 234 s with the package installs.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout and Icarus Verilog, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest (matplotlib and KLayout's Python module for the plots only), and the machine's `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS there is signed off. The filter is SIGNOFF OPEN today: every item that fails is on signoff/pending, and CI prints that list. .ci/run installs the Python packages and Debian's make, patch, rsync and iverilog, checks that the tools are there, and calls `make all` (netlists, layout, LVS netlists and extraction) and `make test` (pytest, then `signoff run` of both configurations with their planted faults). It prints the run's time at its end as "whole run". On a clean clone with an empty HOME on 8 cores, the whole run took 230 s, and 234 s with the package installs.
 
 ## Layout of the repository
 
@@ -78,8 +80,9 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit
 | cells/ | leaf cells as xschem schematics (ag_cell and mirror_bank are typed out by the scripts beside them), ccva, vdga and biquad as SPICE |
 | benches/ | ngspice decks of the sign-off rows, the fixture, the code table (codes.inc), and block benches under blocks/ |
 | jamb_biquad/ | measurements taken from ngspice output (f0, Q, mode fit, THD, ringing, settling, loop gain, noise) |
-| tests/ | pytest cases of the measurements and of the finger merge; tests/cases holds inputs written for them, tests/faults the planted faults |
+| rtl/ | the code register and its Q decoder (the decoder and the reset codes typed out from benches/codes.inc) |
+| tests/ | pytest cases of the measurements, the finger merge and the logic bench's reader; tests/cases holds inputs written for them, tests/faults the planted faults, tests/logic the logic bench |
 | signoff/ | the configurations of the filter and of the drawn VDGA, the locked limits and the pending list |
 | runs/ | the configuration of the crossings, run outside CI |
-| scripts/ | the plots and the finger merge of the extracted VDGA |
+| scripts/ | the plots, the finger merge of the extracted VDGA and the generator of the Q decoder |
 | doc/ | datasheet, design review, design notes, plots |
