@@ -5,7 +5,7 @@ export DESIGN_NAME = biquad_ctrl
 export DESIGN_NICKNAME = biquad_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/biquad_qdecode.sv $(PROJECT_DIR)/rtl/biquad_ctrl.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/biquad_codes_pkg.sv $(PROJECT_DIR)/rtl/biquad_qdecode.sv $(PROJECT_DIR)/rtl/biquad_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
