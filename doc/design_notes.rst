@@ -258,15 +258,19 @@ A loop pole that was a shared factor
    (-32 per us at the Q = 1 code, tt).
 
 Q at ff_hot and the top f0 codes
-   The model reads Q at the Q = 2 code within 3 % of the transistors at tt and ss_cold over all
-   16 f0 codes (make sweep), and at ff_hot within 4 % up to f0 code 1, but then up to 15 % above
-   them (2.85 against 2.48 at the top code). The fixture measured directly at the top code gives
-   the same 2.86, so the scaling of the block parameters over the codes is not the cause. With
-   an ideal vcm (1 uF on vcm, q2_codes with that capacitor added, outside the project's files)
-   the filter reads 2.53 at the top code, so the vcm coupling that the model leaves out explains
-   2 % of it. The rest is not isolated. The fixture holds every cell A input on an ideal source,
-   so it misses the coupling from z back to w through the gate-drain capacitance of cell A, which
-   grows with frequency. This stays as a limit of the model, stated in the datasheet.
+   The first sweep moved each VDGA from the Q = 1 code to the others by the cells' gm alone and
+   left out the BP drive's 20 Ohm in series with C1. At ff_hot it read Q at the Q = 2 code up to
+   15 % above the transistors at the top f0 code (2.85 against 2.48, make sweep with q2_codes).
+   The sweep now starts from the drawn VDGAs measured at the nearer bound Q code and carries the
+   drive's resistance, and reads within 3.2 % of the transistors at tt and ss_cold over all 16
+   f0 codes, and 0.1 to 7.2 % high at ff_hot. The fixture measured directly at the top code gives
+   the same Q as the parameters moved there from the 10 MHz code (2.86 against 2.85, both without
+   the drive), so the scaling over the codes is not the cause of the rest. With an ideal vcm (1 uF
+   on vcm in a copy of q2_codes outside the project's files) the filter reads 2.53 at the top code,
+   so the vcm coupling, which the model leaves out, explains 2 % of it. The remainder is not
+   isolated. The fixture holds every cell A input on an ideal source, so it does not see the
+   coupling from z back to w through cell A's gate-drain capacitance. This stays a limit of the
+   model and is stated in the datasheet.
 
 Code register
 -------------

@@ -121,15 +121,23 @@ def poles(v1, v2):
 
 
 def dominant(v1, v2):
-    """f0 (Hz) and Q of the complex pair nearest the imaginary axis, and the rightmost pole's real part (1/s)."""
+    """f0 (Hz) and Q of the loop's slowest pole pair, and the rightmost pole's real part (1/s).
+    Below Q = 0.5 the pair is two real poles p1, p2, with w0^2 = p1 p2 and w0 / Q = -(p1 + p2)."""
     roots = poles(v1, v2)
-    pairs = roots[np.imag(roots) > 0]
-    if not len(pairs):
-        raise MeasurementError("the loop has no complex pole pair")
-    pair = pairs[np.argmax(np.real(pairs))]
-    w0 = abs(pair)
-    q = math.inf if np.real(pair) >= 0 else w0 / (-2 * np.real(pair))
-    return w0 / (2 * math.pi), q, float(np.max(np.real(roots)))
+    if len(roots) < 2:
+        raise MeasurementError("the loop has fewer than two poles")
+    rightmost = float(np.max(np.real(roots)))
+    slow = roots[np.argsort(np.abs(roots))]
+    complex_pair = next((p for p in slow[:3] if np.imag(p) > 0), None)
+    if np.imag(slow[0]) == 0 and np.imag(slow[1]) == 0:
+        p1, p2 = np.real(slow[0]), np.real(slow[1])
+        if p1 * p2 <= 0 or p1 + p2 >= 0:
+            raise MeasurementError("the loop's two slowest poles are real and not both stable")
+        w0 = math.sqrt(p1 * p2)
+        return w0 / (2 * math.pi), w0 / -(p1 + p2), rightmost
+    w0 = abs(complex_pair)
+    q = math.inf if np.real(complex_pair) >= 0 else w0 / (-2 * np.real(complex_pair))
+    return w0 / (2 * math.pi), q, rightmost
 
 
 def _value(pair, s):

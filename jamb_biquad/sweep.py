@@ -100,6 +100,8 @@ def vdgas(record, mean, f0_code, q_code, named):
         base["c_w"] = low + max(extra, 0.0) * (high - low)
         base["c"] = record["capacitor"]
         parameters[k] = base
+    # the BP drive's source in series with C1, as in the benches
+    parameters[1]["r"] += named["source_ohm"]
     return blocks.loaded(parameters)
 
 
@@ -155,8 +157,8 @@ def corner_summary(nominal_out, mismatch_out, corner, named):
 
 def table(summaries, named, command):
     lines = [f"Code sweep of the model under mismatch, made by: {command}",
-             "Model figures from the loop's poles, block parameters from runs/sweep.toml (extracted VDGAs, other",
-             f"blocks schematic). {DRAWS} draws at each corner, seed {SEED}, each block parameter drawn alone from",
+             f"Model figures from the loop's poles with the BP drive's {named['source_ohm']:g} Ohm in series with C1, block",
+             f"parameters from runs/sweep.toml (extracted VDGAs, other blocks schematic). {DRAWS} draws at each corner, seed {SEED}, each block parameter drawn alone from",
              "the spread of its samples. Cell A's offset is not drawn (design review R26), so the spread of Q is low.", ""]
     for summary in summaries:
         corner = summary["corner"]
@@ -183,7 +185,7 @@ def main(argv):
         print("usage: python3 -m jamb_biquad.sweep NOMINAL_RUNS MISMATCH_RUNS TABLE SUMMARY", file=sys.stderr)
         return 2
     nominal_out, mismatch_out, table_path, summary_path = argv
-    named = blocks.codes()
+    named = blocks.codes() | {"source_ohm": blocks.source_ohm()}
     try:
         # one process for each corner, three of the machine's cores
         with multiprocessing.Pool(len(CORNERS)) as pool:

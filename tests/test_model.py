@@ -100,7 +100,13 @@ def test_lead_noise_is_its_thermal_voltage_through_the_capacitor():
     assert terms["lead1"].max() > 0 and terms["lead2"].max() == 0
 
 
-def test_no_complex_pair_fails():
-    v1, v2 = ideal(beta1=0.01, beta2=50.0)
+def test_a_low_q_pair_is_read_from_its_two_real_poles():
+    # Q = sqrt(0.09 / 1) = 0.3 and f0 = 10 MHz sqrt(0.09), by hand
+    f0, q, _ = model.dominant(*ideal(beta1=0.09, beta2=1.0))
+    assert q == pytest.approx(0.3, rel=1e-6)
+    assert f0 == pytest.approx(3e6, rel=1e-6)
+
+
+def test_an_unstable_real_pair_fails():
     with pytest.raises(MeasurementError):
-        model.dominant(v1, v2)
+        model.dominant(*ideal(beta1=-0.09, beta2=1.0))

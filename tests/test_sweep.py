@@ -6,7 +6,7 @@ import pytest
 
 from jamb_biquad import MeasurementError, sweep
 
-NAMED = {"f0_top": 15, "f0_bottom": 0, "f0_10mhz": 3, "q1": 3, "q2": 7}
+NAMED = {"f0_top": 15, "f0_bottom": 0, "f0_10mhz": 3, "q1": 3, "q2": 7, "source_ohm": 20.0}
 
 
 def record(gm_a=0.32e-3, scale=1.0):
@@ -53,6 +53,7 @@ def test_the_measured_code_gives_the_measured_vdgas():
     assert v1.gm_a == pytest.approx(0.32e-3)
     assert v1.gm_b == pytest.approx(0.75e-3) and v1.g_w == pytest.approx(0.75e-3)
     assert v1.c_w == pytest.approx(0.65e-12 + 0.15e-12)
+    assert v1.r == pytest.approx(370.0) and v2.r == pytest.approx(350.0)
 
 
 def test_f0_code_scales_gm_a_and_q_code_scales_the_h_cell():
