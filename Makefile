@@ -81,7 +81,7 @@ typical: all
 	signoff sim $(CONFIG) modes tune --corner tt
 
 blocks: all
-	signoff sim $(CONFIG) ag_gm ag_hd ag_phase bank_dc bank_noise buf_ac buf_thd ccva_w lead --corner tt
+	signoff sim $(CONFIG) ag_gm ag_hd ag_phase bank_dc bank_noise buf_ac buf_thd ccva_w ccva_range lead --corner tt
 	signoff sim $(CONFIG) ag_rz --corner tt
 	signoff sim $(CONFIG) ag_rz --corner ss_hot
 	signoff sim $(CONFIG) ag_window --corner ss_cold

@@ -1,33 +1,70 @@
 jamb-biquad datasheet
 =====================
 
-jamb-biquad is a voltage-mode gm-C biquad for the monitor path of an optical-link transceiver on
-SKY130. It is the three-input VDGA biquad of "CMOS realization of voltage differencing gain
-amplifier (VDGA) and its application to biquad filter" (Satansup and Tangsrirat, section
-"Application to electronically tunable biquad filter", Eq. 8 to 11). With gmA1 = gmA2 = gmA,
-C1 = C2 = C, gmB1 = gmC2 = gmH and gmB2 = gmC1 = gmL, the filter has
+jamb-biquad is an electronically tunable voltage-mode gm-C biquad for the monitor path of an
+optical-link transceiver on SKY130. It band-limits the supervisory and pilot-tone band from the
+monitor photodiode amplifier ahead of the monitor ADC. The filter is the three-input VDGA biquad
+of "CMOS realization of voltage differencing gain amplifier (VDGA) and its application to biquad
+filter" (Satansup and Tangsrirat, section "Application to electronically tunable biquad filter",
+Eq. 8 to 11): two VDGAs built only from Arbel-Goldminz transconductance cells and two floating
+4 pF MIM capacitors. With gmA1 = gmA2 = gmA, C1 = C2 = C, gmB1 = gmC2 = gmH and
+gmB2 = gmC1 = gmL, the filter has
 
     w0 = gmA / C,    Q = gmH / gmL,
 
-and because beta1 beta2 = 1 at every Q code, the Q code does not move f0. The output is w2,
-buffered by an n-type source follower into the monitor ADC's 1 pF sampling capacitor.
+and because beta1 beta2 = 1 at every Q code, the Q code does not move f0. LP, BP and HP are
+selected by the input that carries the signal (in1, in2 or in3). The output is w2, buffered by an
+n-type source follower into the monitor ADC's 1 pF sampling capacitor. A 4-bit f0 code sets f0
+from 3 to 31 MHz at typical, and a 3-bit Q code sets Q from 0.59 to 2 through the code register,
+a small synthesised block on the 1.8 V logic supply.
 
-Unless a table says otherwise, every figure in this datasheet comes from the whole filter with
-both VDGAs simulated from Magic's extraction of the drawn VDGA (layout/vdga.tcl, fingers merged
-by scripts/merge_fingers.py) and the other blocks from their schematics, in the run that CI makes
-(``signoff run signoff/biquad.toml``). Block figures come from the block benches on the
-schematic, run by ``signoff sim signoff/biquad.toml BENCH --corner CORNER``.
+::
+
+    in1 --p+-------+w1        p+-------+w2 --+-- sf_buffer -- out (1 pF ADC load)
+           | VDGA1 +-----------+ VDGA2 +-----+
+    w2 ---n+--+----+    w2 ---n+--+----+     |
+              z1                  z2         +-- to n of VDGA1 and VDGA2
+    in2 -C1-lead1        in3 -C2-lead2
+    iref, f0_code, qh, ql -- mirror_bank -- cell currents, buffer, clamp and lead bias
+    vcm (1 kOhm from the source) -- gates of cells B and C, 30 pF MIM to vss
+
+Each VDGA is an Arbel-Goldminz cell A, whose current gmA (v_p - v_n) drives the inner node z,
+and a current-controlled voltage amplifier of cells B and C: cell B drives gmB (v_z - v_cm) into
+w and cell C, with its inverting input on w, returns gmC (v_cm - v_w), so w - vcm =
+(gmB / gmC)(z - vcm). The filter runs from one 3.3 V supply on the 5 V devices
+(nfet_g5v0d10v5 and pfet_g5v0d10v5).
+
+Sources of the figures
+----------------------
+
+Every figure names its bench and its source. Unless a table says otherwise, filter figures come
+from the run that CI makes, ``signoff run signoff/biquad.toml``, with both VDGAs simulated from
+Magic's extraction of the drawn VDGA (layout/vdga.tcl, fingers merged by
+scripts/merge_fingers.py) and the other blocks from their schematics. Block figures come from the
+block benches on the schematic (``make blocks``). Model figures come from the model bench (in the
+same CI run) or from ``make sweep``. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
+-40 C, high resistors and MIM), ss_hot (ss, 3.0 V, 85 C, high), ff_cold (ff, 3.6 V, -40 C, low)
+and ff_hot (ff, 3.6 V, 85 C, low). Mismatch rows use 30 samples with fixed seeds at every corner.
 
 Changes from the published form
 -------------------------------
 
-The published filter runs from a split 1.5 V supply with 20 pF capacitors. Each Arbel-Goldminz
-signal path stacks two gate-source drops and two saturation voltages, and the kit's thresholds at
-ss and -40 C sum to 2.1 V, which a 1.8 V rail cannot hold. The filter therefore runs from one
-3.3 V rail on the 5 V devices, close to the published total. The capacitors are 4 pF, five times
-smaller, so that f0 reaches 20 MHz with less than 1 mS of gm. At 4 pF the w-node capacitance of
-0.58 to 0.71 pF (bench ccva_w at tt, before wiring) is no longer small against C, and a lead in
-series with each capacitor cancels the lag of the w-node poles.
+The published filter runs from a split supply of +-1.5 V with 20 pF capacitors. Two changes were
+made, each for a reason of the process.
+
+3.3 V on the 5 V devices instead of +-1.5 V
+   Each Arbel-Goldminz signal path stacks an n pair and a p pair with their tails, two
+   gate-source drops and two saturation voltages. The kit's thresholds at ss and -40 C are about
+   0.94 V (n) and 1.17 V (p), 2.1 V before any overdrive, which the core's 1.8 V devices and
+   supply cannot hold. The filter therefore runs from one 3.3 V supply (3.0 to 3.6 V) on the 5 V
+   devices, close to the published 3 V total, with vcm at mid-rail in place of ground.
+
+4 pF instead of 20 pF
+   f0 = gmA / C must reach 20 MHz at ss and 85 C at the top code. With 20 pF that needs about
+   3 mS per cell A, with 4 pF 0.9 mS, which keeps the power near 14 mW and the two capacitors
+   at 4 x 1 pF MIM units each. At 4 pF the w-node capacitance of 0.6 to 0.8 pF is no longer small
+   against C. Its lag raises Q by Q times the lag, and at the top codes the uncompensated loop
+   would oscillate, so a triode lead in series with each capacitor cancels it.
 
 Tracking lead
 -------------
@@ -60,7 +97,8 @@ fall into a limit cycle. Each w node therefore carries a small clamp (w_clamp), 
 sinks current above vcm + 0.3 V and an n device that sources it below vcm - 0.3 V. Replicas in
 clamp_bias set their gates from a 30 kOhm string on each side of vcm. Inside the deadband the
 clamps sit far in weak inversion and add about 30 fF to w, so a signal at w of more than about
-0.25 V peak engages them. Their bodies sit on the rails, so no well hangs on w. THD is specified at the Q = 1 code, where w carries about 50 mV.
+0.25 V peak engages them. Their bodies sit on the rails, so no well hangs on w. THD is
+specified at the Q = 1 code, where w carries about 50 mV.
 
 Ports
 -----
@@ -96,12 +134,12 @@ Ports
    * - f0_code0 to f0_code3
      - input
      - 1.8 V CMOS
-     - static f0 code, IBA = 6.875 uA (1 + f0_code)
+     - static f0 code from the code register, IBA = 6.875 uA (1 + f0_code)
    * - qh0 to qh3, ql0 to ql3
      - input
      - 1.8 V CMOS
-     - static decoded Q lines: extra current kH x 10 uA in each H cell and kL x 10 uA in each
-       L cell
+     - static Q lines from the code register's decoder: extra current kH x 10 uA in each H cell
+       and kL x 10 uA in each L cell
    * - out
      - output
      - 0.48 V (ss_cold) to 1.00 V (ff_hot), 0.74 V at tt
@@ -111,62 +149,99 @@ Codes
 -----
 
 The f0 code sets the current of both cells A, IBA = IU (1 + f0_code) with IU = 6.875 uA, so the
-top code runs cell A at 110 uA. The 10 MHz code is code 3 (BP f0 10.67 MHz at tt). Both are
-defined once, in benches/codes.inc.
+top code runs cell A at 110 uA. The 10 MHz code is code 3. ss_hot gives the lowest f0 at every
+code and ff_cold the highest, so the table gives those corners beside tt (bench sweep, Q = 1
+code, ``signoff sim signoff/biquad.toml sweep --corner tt,ss_hot,ff_cold``, the run of
+``make plots``, extracted VDGAs).
 
-.. list-table:: BP f0 at the Q = 1 code, tt (bench sweep)
+.. list-table:: BP f0 (MHz) at the Q = 1 code
    :header-rows: 1
 
    * - f0 code
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - f0 (MHz)
+     - tt
+     - ss_hot
+     - ff_cold
+     - f0 code
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
      - 3.01
-     - 5.76
-     - 8.30
-     - 10.67
-     - 12.89
-     - 14.98
-     - 16.94
-     - 18.81
-   * - f0 code
+     - 2.32
+     - 4.15
      - 8
-     - 9
-     - 10
-     - 11
-     - 12
-     - 13
-     - 14
-     - 15
-   * - f0 (MHz)
      - 20.58
-     - 22.26
-     - 23.87
-     - 25.40
-     - 26.86
+     - 15.85
      - 28.27
+   * - 1
+     - 5.76
+     - 4.44
+     - 7.89
+     - 9
+     - 22.26
+     - 17.14
+     - 30.62
+   * - 2
+     - 8.30
+     - 6.40
+     - 11.35
+     - 10
+     - 23.87
+     - 18.37
+     - 32.85
+   * - 3
+     - 10.67
+     - 8.23
+     - 14.60
+     - 11
+     - 25.40
+     - 19.54
+     - 34.99
+   * - 4
+     - 12.89
+     - 9.94
+     - 17.64
+     - 12
+     - 26.86
+     - 20.66
+     - 37.04
+   * - 5
+     - 14.98
+     - 11.55
+     - 20.51
+     - 13
+     - 28.27
+     - 21.73
+     - 39.01
+   * - 6
+     - 16.94
+     - 13.07
+     - 23.23
+     - 14
      - 29.61
+     - 22.75
+     - 40.91
+   * - 7
+     - 18.81
+     - 14.50
+     - 25.81
+     - 15
      - 30.91
+     - 23.73
+     - 42.70
 
 Each H and L cell is two Arbel-Goldminz units, a base unit at I1 = 80 uA and an extra unit whose
-current the decoded Q lines set. The Q = 1 code (q = 3) leaves both extra units off, so the H
-and L cells are equal. Above it the extra H unit rises and below it the extra L unit. The smaller
-of the two cells therefore always stays at the Q = 1 current, and at the Q = 2 code (q = 7) the H
-cell is two units at nearly equal density. The benches drive the lines from the table in
-benches/codes.inc, and the decoder of the code register (rtl/biquad_qdecode.sv) is typed out from
-the same table. The logic bench compares the two after every clock and reset edge.
+current the decoded Q lines set, kH or kL times 10 uA. The Q = 1 code (q = 3) leaves both extra
+units off, so the H and L cells are equal. Above it the extra H unit rises and below it the extra
+L unit, so the smaller cell always stays at the Q = 1 current. Only the Q = 1 and Q = 2 codes are
+bound. The table gives Q at the 10 MHz code at tt and at the two corners that bound Q
+(bench sweep in the CI run, extracted VDGAs).
 
-.. list-table:: Q codes, measured at the 10 MHz code (bench sweep)
+.. list-table:: Q codes at the 10 MHz code
    :header-rows: 1
 
    * - q
-     - target Q
+     - target 2^((q - 3)/4)
      - kH
      - kL
      - Q at tt
@@ -229,16 +304,265 @@ the same table. The logic bench compares the two after every clock and reset edg
      - 1.841
      - 2.170
 
-Only the Q = 1 and Q = 2 codes are bound. The table was trimmed at tt on the extracted VDGAs:
-kH = 8 at the Q = 2 code gives two equal units. Each line steps the extra unit by 10 uA, 12.5 %
-of I1, which moves Q by 6 to 9 %, and the Q = 1 code reads 5.8 % above 1 because of the loop's
-residual lag there, which no line can trim. The codes q = 2, 3 and 4 therefore read -5.2, +5.8
-and +7.3 % off their targets at tt, and the others within 4 %.
+The table was trimmed at tt on the extracted VDGAs, with kH = 8 at the Q = 2 code. Each line
+steps the extra unit by 12.5 % of I1, which moves Q by 6 to 9 %, and the Q = 1 code reads 5.8 %
+above 1 because of the loop's residual lag there, which no line can trim. The codes q = 2, 3 and
+4 therefore read -5.2, +5.8 and +7.3 % off their targets at tt, the others within 4 %.
+
+Code register
+-------------
+
+The code register (rtl/biquad_ctrl.sv, synthesisable SystemVerilog) holds both codes and drives
+the filter's code lines as static register outputs. One clock edge with load high takes f0_in
+and q_in together, so the filter never sees a new f0 code with an old Q code. The Q code is
+decoded in the register (rtl/biquad_qdecode.sv) into the extra-unit lines of the mirror bank. The
+decoder and the reset values are typed out from benches/codes.inc by ``make rtl``
+(scripts/qdecode_sv.py), the table that the analog benches read, so the two cannot differ.
+
+.. list-table:: Ports of biquad_ctrl
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - 50 MHz clock
+   * - rst_n
+     - input
+     - 1
+     - reset, active low, asserted asynchronously
+   * - load
+     - input
+     - 1
+     - loads f0_in and q_in on the rising clock edge
+   * - f0_in, q_in
+     - input
+     - 4, 3
+     - next f0 code and Q code
+   * - f0_code
+     - output
+     - 4
+     - to f0_code0 to f0_code3 of the filter
+   * - qh, ql
+     - output
+     - 4, 4
+     - to qh0 to qh3 and ql0 to ql3 of the filter
+
+.. list-table:: Register map
+   :header-rows: 1
+
+   * - Field
+     - Bits
+     - Reset
+     - Meaning
+   * - f0_code
+     - 4
+     - 3
+     - the 10 MHz code, IBA = IU (1 + f0_code)
+   * - qh (kH)
+     - 4
+     - 0
+     - decode of q_in, 0, 0, 0, 0, 1, 2, 5, 8 for q = 0 to 7
+   * - ql (kL)
+     - 4
+     - 0
+     - decode of q_in, 6, 3, 2, 0, 0, 0, 0, 0 for q = 0 to 7
+
+The reset values are the 10 MHz and Q = 1 codes, a stable filter. The logic bench (Icarus,
+command bench logic) loads every f0 and Q code in both orders and all 128 pairs, holds load low
+while the inputs change, asserts reset three times, and checks every output after every clock and
+reset edge against a model whose table ngspice reads from benches/codes.inc: 744 checks,
+0 failures, and no X or Z bit after reset (logic_bench and logic_reset). With two decoder entries
+swapped (the planted logic fault) it counts 149 failures.
+
+The register goes through the stock OpenROAD flow on sky130hd (command bench flow, flow/config.mk
+and flow/constraint.sdc) at 50 MHz on a 60 um square die with a 50 um core. It has 11 flip-flops
+and 99 cells besides fill (827 um2), routes with no DRC or antenna violation, and OpenSTA on the
+final netlist and its parasitics with a 5 % derate gives a worst slack of 0.226 ns at the slow
+corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both hold. The SDC
+takes the inputs from a register on the same clock (8 ns late, 1 ns early) and keeps a loose
+output budget of 4 ns, since the code lines set static switches that settle in microseconds.
 
 Performance
 -----------
 
-.. list-table:: Whole filter, both VDGAs extracted
+Every row of the specification, with its figure at tt and at its worst corner, from the CI run
+of this release (``signoff run signoff/biquad.toml``). Extracted means both VDGAs extracted and
+the other blocks schematic. The project's own rows and the stretch rows follow the binding ones.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 26 11 11 20 12 20
+
+   * - Row (bench)
+     - Limit
+     - tt
+     - Worst (corner)
+     - Status
+     - Source
+   * - f0_top, BP f0 at the top f0 code, Q = 1 code (tune)
+     - >= 20 MHz
+     - 30.91 MHz
+     - 23.73 MHz (ss_hot)
+     - met
+     - extracted
+   * - tuning_ratio, top over bottom f0 code (tune)
+     - >= 2.5
+     - 10.25
+     - 9.61 (ff_hot)
+     - met
+     - extracted
+   * - q2, Q at the Q = 2 and 10 MHz codes, in2 through 20 Ohm (q2)
+     - 1.7 to 2.3
+     - 1.984
+     - 1.842 (ss_cold), 2.169 (ff_hot)
+     - met
+     - extracted
+   * - q2_mismatch, the same over 30 samples at each corner (q2)
+     - 1.7 to 2.3
+     - 1.864 to 2.046
+     - 1.725 (ss_cold), 2.216 (ff_hot)
+     - met
+     - extracted, 150 samples
+   * - lp_gain, LP DC gain in1 to out (lp)
+     - +-1 dB
+     - -0.25 dB
+     - -0.61 dB (ff_hot)
+     - met
+     - extracted
+   * - thd, BP THD of a 50 mV peak tone at the centre (thd)
+     - <= 2 %
+     - 0.56 %
+     - 0.95 % (ff_hot)
+     - met
+     - extracted
+   * - noise, LP output noise 100 kHz to 100 MHz (noise)
+     - <= 400 uV rms
+     - 159 uV
+     - 173 uV (ss_hot)
+     - met
+     - extracted, .noise
+   * - power, top f0 code and q = 7 (power)
+     - <= 16 mW
+     - 14.17 mW
+     - tt only
+     - met
+     - extracted
+   * - function_typical, LP, BP and HP against one fitted biquad (modes)
+     - <= 1 dB
+     - 0.27 dB
+     - tt only
+     - met
+     - extracted
+   * - function_corners, least f0 step over the 16 codes (sweep)
+     - >= 1 %
+     - 4.38 %
+     - 4.11 % (ff_hot)
+     - met
+     - extracted
+   * - stability, decay of successive extremes after a step (step)
+     - <= 0.5
+     - 0.039
+     - 0.080 (ff_hot)
+     - met
+     - extracted
+   * - ccva_stability, phase margin of both CCVA loops in place (ccva_loop)
+     - >= 60 deg
+     - 81.3 deg
+     - 81.0 deg (ss_cold)
+     - met
+     - extracted
+   * - startup, settling from a supply ramp (startup)
+     - <= 10 us
+     - 2.87 us
+     - 3.25 us (ss_hot)
+     - met
+     - extracted
+   * - model_agreement, model BP f0 against the transistors, 10 MHz code (model)
+     - <= 5 %
+     - 1.43 %
+     - 1.46 % (ff_cold)
+     - met
+     - model against extracted
+   * - logic_bench, failures of the code register's bench (logic)
+     - 0
+     - 0
+     - tt only
+     - met
+     - RTL in Icarus
+   * - logic_reset, outputs unknown after reset (logic)
+     - 0
+     - 0
+     - tt only
+     - met
+     - RTL in Icarus
+   * - flow_violations, routing DRC and antenna (flow)
+     - 0
+     - 0
+     - one run
+     - met
+     - OpenROAD flow
+   * - slack_slow, worst setup or hold slack, ss 100 C 1.60 V, 5 % derate (flow)
+     - >= 0 ns
+     - 0.226 ns
+     - one run
+     - met
+     - OpenSTA, final netlist
+   * - slack_fast, worst setup or hold slack, ff -40 C 1.95 V, 5 % derate (flow)
+     - >= 0 ns
+     - 0.106 ns
+     - one run
+     - met
+     - OpenSTA, final netlist
+   * - q2_top, Q at the Q = 2 and top f0 codes (q2, project row)
+     - 1.7 to 2.3
+     - 1.922
+     - 1.598 (ss_cold), 2.482 (ff_hot)
+     - missed
+     - extracted
+   * - window_unit, least tail current at 80 uA over vcm +- 0.15 V (ag_window, project row)
+     - >= 95 %
+     - ss_cold only
+     - 97.4 % (ss_cold)
+     - met
+     - schematic
+   * - window_top, the same for cell A at 110 uA (ag_window, project row)
+     - >= 95 %
+     - ss_cold only
+     - 96.8 % (ss_cold)
+     - met
+     - schematic
+   * - lead_replica, replica current of lead_bias (lead, project row)
+     - >= 97 %
+     - ss_cold only
+     - 97.6 % (ss_cold)
+     - met
+     - schematic
+   * - f0_top_30, BP f0 at the top code at typical (tune, stretch)
+     - >= 30 MHz
+     - 30.91 MHz
+     - tt only
+     - met
+     - extracted
+   * - offset_sigma, LP output offset over 30 samples (offset, stretch)
+     - sigma <= 10 mV
+     - 2.83 mV
+     - 
+     - met
+     - extracted
+
+q2_top is missed at ss_cold and ff_hot and stays on the pending list with three recorded
+attempts. The lags that the triode lead cancels scale with 1/C and follow the MIM corner, which
+the triode lead does not, and the triode lead tracks the cells' gm over temperature only in part.
+At the 10 MHz code, which the specification binds, the same residual is a third as large. The
+drawn VDGA's own row (excess_phase_top in signoff/vdga.toml, the integrator's excess phase at the
+top f0 code against +-0.86 deg) misses for the same reason, -3.9 deg at tt and -9.8 deg at
+ff_hot.
+
+.. list-table:: The filter at every corner (extracted)
    :header-rows: 1
 
    * - Figure
@@ -318,7 +642,7 @@ Performance
      - 0.62
      - 0.68
      - 0.95
-   * - LP noise, 100 kHz to 100 MHz (uV rms, from .noise)
+   * - LP noise, 100 kHz to 100 MHz (uV rms)
      - noise
      - 159
      - 131
@@ -353,25 +677,212 @@ Performance
      - 3.25
      - 2.54
      - 2.81
+   * - model BP f0 error, worse of Q = 1 and Q = 2 codes (%)
+     - model
+     - 1.43
+     - 1.19
+     - 1.35
+     - 1.46
+     - 0.33
 
-At tt only: supply power at the top f0 and Q = 2 codes is 14.2 mW (bench power), and the worst
-deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.27 dB at the 10 MHz and
-Q = 1 codes (bench modes, fitted f0 10.52 MHz and Q 1.10). The LP output offset from mid-rail has a
-sigma of 2.83 mV over 30 samples (bench offset; its mean of about -0.9 V is the buffer's level
-shift). Both CCVA loops are probed in place, VDGA1's at q = 0 (81.3 deg at tt) and VDGA2's at
-q = 7 (83.4 deg).
+At tt the worst deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.27 dB
+at the 10 MHz and Q = 1 codes (fitted f0 10.52 MHz and Q 1.10). The fit lets each mode keep its
+own passband gain: 0.96 (LP), 0.90 (BP at its centre) and 0.81 (HP). BP and HP lose more than LP
+because the z-node capacitance (about 0.44 pF of cell B inputs, the triode lead's junctions and
+the drawn wiring, bench model) divides the signal that enters through the capacitors. Above
+70 MHz the LP stopband rises to about -23 dB at 300 MHz through feedthrough. The LP output offset
+from mid-rail has a sigma of 2.83 mV over 30 samples, and its mean of about -0.9 V is the
+buffer's level shift. Both CCVA loops are probed in place, VDGA1's at q = 0 and VDGA2's at q = 7.
+The noise figure is the integral of the .noise spectrum at out, with every device's term checked
+to be positive, since ngspice has no noise in a transient run.
 
-The fit lets each mode keep its own passband gain. The fitted gains at tt are 0.96 (LP), 0.90
-(BP at its centre) and 0.81 (HP). BP and HP lose more than LP because the z-node capacitance
-(about 0.4 pF of cell B inputs, the triode lead's junctions and the drawn wiring) divides the signal that
-enters through the capacitors.
-Above 70 MHz the LP stopband rises to about -23 dB at 300 MHz through feedthrough, as the plot
-shows.
+Model
+-----
+
+The model (jamb_biquad/model.py) writes each VDGA as an integrator with a gain stage behind it
+and solves the two-integrator loop exactly, with every loop-phase term of the design:
+
+    a_k = gmA HAp(s) v_p - gmA HAn(s) v_n       cell A into z_k, its own delay from p and from n
+    Yz  = g_z + s C_z + s C / (1 + s C R)       z node, C in series with the triode lead's R
+    beta = gmB HB(s) / (g_w + s C_w)            CCVA, w node with all its loads, r_w = 1 / g_w
+
+With Tp and Tn = gmA H beta / Yz of the p and n paths, the loop's poles are the roots of
+1 + Tn2 + Tp2 Tn1, and the three modes follow from the same terms. Output noise is each cell's
+output current noise injected at its node (cell A at z, cells B and C at w) and the triode
+lead's thermal voltage in series with C, carried to w2 through the loop, plus the buffer's own
+output noise.
+
+The model bench (command bench model, run at every corner in CI) simulates the blocks through
+the corner's models and netlists and fits the parameters. benches/model/cells.sp runs every
+Arbel-Goldminz cell of the filter on the bank's own currents for gm, phase and output current
+noise, and the buffer for its gain and noise. benches/model/vdga.sp holds both drawn VDGAs apart,
+biased as in the filter with p and n on sources and z on a 1 MH choke, and injects current into
+z and w and drives p and n in turn for Yz, beta, Yw, gmA from each input and the inputs'
+capacitance. The floating capacitor is simulated from the extracted MIM units and the wiring
+between its plates. The bench then simulates the whole filter at the 10 MHz code and prints the
+model's f0, Q and noise beside the transistors'.
+
+.. list-table:: Parameters at the 10 MHz and Q = 1 codes, tt (bench model)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Parameter
+     - Value
+   * - gmA
+     - 0.323 mS
+     - C (MIM and plate wiring)
+     - 4.238 pF
+   * - C_z besides C
+     - 441 fF
+     - r_z
+     - 1.06 MOhm
+   * - triode lead's R as seen at z
+     - 350 Ohm
+     - r_w (1 / g_w), VDGA1
+     - 1.32 kOhm
+   * - C_w1, C_w2 with their loads
+     - 801, 999 fF
+     - cell A's own phase at 10 MHz, from p and from n
+     - 2.64 and -1.51 deg
+   * - cell B's own phase at 10 MHz
+     - 1.22 deg
+     -
+     -
+
+.. list-table:: Model against the transistors at the 10 MHz code (bench model, extracted VDGAs)
+   :header-rows: 1
+
+   * - Corner
+     - f0 error, Q = 1 / Q = 2 code
+     - Q = 1 code, model / transistors
+     - Q = 2 code, model / transistors
+     - LP noise, model / transistors (uV)
+   * - tt
+     - +1.06 / +1.43 %
+     - 1.045 / 1.058
+     - 2.000 / 1.984
+     - 168 / 159
+   * - ss_cold
+     - +0.86 / +1.19 %
+     - 1.002 / 1.013
+     - 1.854 / 1.842
+     - 142 / 131
+   * - ss_hot
+     - +0.99 / +1.35 %
+     - 1.031 / 1.040
+     - 1.959 / 1.940
+     - 180 / 173
+   * - ff_cold
+     - +1.08 / +1.46 %
+     - 1.055 / 1.073
+     - 2.022 / 2.014
+     - 151 / 139
+   * - ff_hot
+     - +0.27 / +0.33 %
+     - 1.118 / 1.100
+     - 2.251 / 2.169
+     - 181 / 170
+
+f0 agrees within 1.5 % and Q within 3.8 % at every corner, and the model's noise reads 5 to 8 %
+above the transistors'. No figure at the 10 MHz code disagrees by more than 10 %. The model's
+noise takes each cell's output noise with its inputs held, so the share of the bias noise that
+cancels between a cell's two tails inside the filter is counted in full. The model leaves out the
+coupling through vcm (about 2 % of Q at the top code, design notes) and, because the fixture holds
+every cell A input on a source, the coupling from z back to w through cell A's gate-drain
+capacitance. Its largest gap is at ff_hot and the top f0 codes, where it reads Q up to 7.2 %
+above the transistors (next section). The planted model fault (VDGA2's cell A on VDGA1's f0 line,
+a copied instance line) moves the transistors' f0 to 5.8 MHz while the blocks stay as they were,
+and model_agreement reads 87 %.
+
+Every code under mismatch
+-------------------------
+
+``make sweep`` runs the model over all 128 codes (16 f0 codes by 8 Q codes) at tt and at the two
+corners that bound Q, ss_cold and ff_hot. It simulates the block parameters without mismatch and
+over 30 samples at each corner (runs/sweep.toml, bench model_parameters), draws each parameter
+1000 times from a normal spread with its samples' mean and sigma (seed 7), and reads f0 and Q
+from the loop's poles. The drawn VDGAs are measured at the 10 MHz code and at the Q = 1 and Q = 2
+codes and moved to the other codes by each cell's gm against its code current. The BP drive's
+20 Ohm is in series with C1, as in the benches. Beside it, bench q2_codes gives the transistors'
+Q at the Q = 2 code over the 16 f0 codes. The whole table, with f0 and Q and their spread at every
+code, is runs/sweep/results.txt (runs/sweep/summary.json for the plot).
+
+.. list-table:: Sweep summary (make sweep)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f0 at the 10 MHz code, Q = 1 (MHz, sigma)
+     - 10.77 (2.1 %)
+     - 11.64 (2.5 %)
+     - 9.93 (1.9 %)
+   * - Q at the Q = 2 and 10 MHz codes, mean (sigma)
+     - 1.991 (2.2 %)
+     - 1.847 (2.4 %)
+     - 2.233 (2.4 %)
+   * - yield in 1.7 to 2.3 at the Q = 2 and 10 MHz codes
+     - 100 %
+     - 99.9 %
+     - 90.8 %
+   * - f0 codes with every draw in 1.7 to 2.3 at the Q = 2 code
+     - 0 to 15
+     - 0 to 2
+     - 0
+   * - model Q against the transistors at the Q = 2 code, over the 16 f0 codes
+     - -3.2 to +0.8 %
+     - -3.0 to +0.7 %
+     - -0.1 to +7.2 %
+   * - rightmost loop pole over all codes and draws (1/us)
+     - -4.31
+     - -4.79
+     - -4.15
+
+Every pole of every code and draw lies in the left half-plane, the slowest at a low f0 code and
+the Q = 2 code (design review R9). At the 10 MHz code the model's yield is 100 % at tt and
+99.9 % at ss_cold. At ff_hot it is 90.8 %, where the transistors' 30 samples all lie inside
+(2.029 to 2.216, q2), because the model reads Q there 3.7 % above the transistors. Toward the
+top f0 code the yield falls at ss_cold and ff_hot as q2_top does. The model's spread of Q at the
+10 MHz code (2.2 % at tt) is above the transistors' (0.038, 1.9 %, q2 over 30 samples), and
+reading each sample with its own parameters gives sigma 0.046. The sweep has no term for cell
+A's offset, which moves Q through the CCVAs (design review R26), and draws every parameter
+independently of the others.
+
+.. image:: model_sweep.png
+
+Plots
+-----
+
+Every plot is remade by ``make plots`` from two named runs, both with the VDGAs extracted:
+``signoff sim signoff/biquad.toml sweep --corner tt,ss_hot,ff_cold --out build/plots/sweep`` and
+``signoff sim signoff/biquad.toml modes noise thd --corner tt --out build/plots/tt``. The model
+plot is remade from runs/sweep/summary.json, which ``make sweep`` writes, and the layout from the
+GDS (``make layout-plot``).
+
+BP f0 against the f0 code at tt, ss_hot and ff_cold, Q = 1 code (scripts/plot_f0.py):
+
+.. image:: f0_codes.png
+
+The three modes at the 10 MHz and Q = 1 codes at tt (scripts/plot_modes.py):
 
 .. image:: modes_tt.png
 
-The noise figure is the integral of the .noise spectrum at out, with every device's term checked
-to be positive. ngspice has no noise in a transient run, so the figure is an estimate from .noise.
+Q against the Q code at the 10 MHz code, tt, ss_hot and ff_cold, beside the targets
+(scripts/plot_q.py):
+
+.. image:: q_codes.png
+
+LP output noise density at tt, 50 nV/rtHz at 100 kHz, 23.7 at 1 MHz, 29.4 at 10 MHz near the
+peak and 10.0 at 100 MHz (scripts/plot_noise.py):
+
+.. image:: noise_tt.png
+
+BP output spectrum of the THD run at tt, a 50 mV peak tone at 10.72 MHz: THD 0.56 %, second
+harmonic 0.54 % (-45.4 dBc), third 0.16 % (-56.2 dBc) (scripts/plot_thd.py):
+
+.. image:: thd_tt.png
 
 Blocks
 ------
@@ -435,6 +946,10 @@ Blocks
      - resistance that cancels both w lags, Q = 1 and Q = 2 codes (Ohm)
      - 207, 159
      - ccva_w, tt
+   * - ccva
+     - output range at w, Q = 1 code, gain within 10 % of its value at vcm (mV)
+     - -135, +125 at tt; 83 at ff_hot, 151 at ss_cold
+     - ccva_range
    * - lead, lead_bias
      - lead resistance (Ohm); R gmC; replica current against its diode (%)
      - 328; 0.253; 99.5
@@ -519,16 +1034,99 @@ top f0 code.
 
 .. image:: vdga_layout.png
 
-Crossings of the ranges
------------------------
+Crossings of the operating ranges
+---------------------------------
 
-The crossings of the operating ranges were run outside CI with both VDGAs extracted (``make
-crossings``). Every binding row held at each of them, and the design notes give the table.
-Q at the Q = 2 and 10 MHz codes stayed within 1.728 to 2.164 over 30 samples at each crossing,
-THD within 1.24 %, and f0 at the top code at or above 23.2 MHz.
+The shortest bench of each block and the filter's q2 (30 samples), tune and thd ran once outside
+CI at the crossings of the ranges that the corners leave out, with both VDGAs extracted
+(``make crossings``): ss at 3.6 V and ff at 3.0 V at both temperatures, and ss devices with low
+passives and ff devices with high ones. Every binding row held at every crossing. q2_top missed at
+three of the eight, as it does at the corners.
 
-Not yet shown
--------------
+.. list-table:: Crossings (make crossings)
+   :header-rows: 1
 
-The Python model of errors and noise and the code register's OpenROAD flow are not built. These
-and the misses above are listed in signoff/pending.
+   * - Crossing
+     - Q, 10 MHz code
+     - Q, 30 samples, furthest from 2
+     - Q, top f0 code
+     - f0 top (MHz)
+     - THD (%)
+     - lead_bias replica (%)
+     - least tail at 80 uA (%)
+     - vdga_phase (deg)
+   * - ss, -40 C, 3.6 V
+     - 1.845
+     - 1.728
+     - 1.598
+     - 33.6
+     - 0.66
+     - 99.4
+     - 99.1
+     - -0.2
+   * - ss, 85 C, 3.6 V
+     - 1.951
+     - 1.852
+     - 1.843
+     - 23.6
+     - 0.74
+     - 99.9
+     - 99.4
+     - -3.9
+   * - ff, -40 C, 3.0 V
+     - 2.010
+     - 1.858
+     - 2.029
+     - 42.6
+     - 0.73
+     - 98.8
+     - 98.4
+     - -3.6
+   * - ff, 85 C, 3.0 V
+     - 2.111
+     - 2.164
+     - 2.318
+     - 29.3
+     - 0.67
+     - 99.6
+     - 98.9
+     - -7.8
+   * - ss, -40 C, low RC
+     - 2.005
+     - 1.856
+     - 2.021
+     - 41.5
+     - 0.76
+     - 97.6
+     - 97.4
+     -
+   * - ss, 85 C, low RC
+     - 2.094
+     - 2.145
+     - 2.263
+     - 28.7
+     - 0.55
+     - 99.2
+     - 98.3
+     -
+   * - ff, -40 C, high RC
+     - 1.850
+     - 1.731
+     - 1.598
+     - 34.5
+     - 0.70
+     - 99.7
+     - 99.4
+     -
+   * - ff, 85 C, high RC
+     - 1.991
+     - 1.886
+     - 1.936
+     - 23.2
+     - 1.24
+     - 100.1
+     - 99.7
+     -
+
+The passives' crossings show the MIM corner's share of the Q spread: ss devices with low passives
+read 2.005 at the 10 MHz code where ss_cold reads 1.842.

@@ -191,6 +191,14 @@ def ccva_w(folder):
     return figures
 
 
+def ccva_range(folder):
+    path = Path(folder) / "range.txt"
+    columns = tables.read(path)
+    z, w, vcm = (np.real(tables.column(columns, name, path)) for name in ("v(z)", "v(w1)", "v(vcm)"))
+    below, above = response.linear_range(z, w, float(np.mean(vcm)))
+    return {"w_below_mv": below * 1e3, "w_above_mv": above * 1e3, "w_range_mv": min(below, above) * 1e3}
+
+
 def printed(folder):
     """Figures that the deck wrote to figures.txt rather than printed, so they pass the log's check first."""
     path = Path(folder) / "figures.txt"
@@ -215,7 +223,7 @@ def printed(folder):
 
 BENCHES = {"tune": tune, "sweep": sweep, "q2": q2, "modes": modes, "thd": thd, "step": step,
            "startup": startup, "noise": noise_bench, "ccva_loop": ccva_loop, "ccva_w": ccva_w,
-           "printed": printed}
+           "ccva_range": ccva_range, "printed": printed}
 
 
 def main(argv):

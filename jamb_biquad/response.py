@@ -179,3 +179,33 @@ def node_pole(frequency, impedance):
         raise CircuitFailure("the node impedance does not fall 3 dB inside the sweep")
     pole = 10 ** pole
     return 1 / low, pole, 1 / (2 * np.pi * pole * low)
+
+
+def linear_range(x, y, centre, fraction=0.9):
+    """Output swing (below, above) about y at x = centre over which the incremental gain dy/dx
+    stays within fraction of its value there, from a rising DC sweep of x."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < 5 or np.any(np.diff(x) <= 0):
+        raise MeasurementError("a DC transfer needs five or more rising points")
+    if not x[1] <= centre <= x[-2]:
+        raise MeasurementError(f"the centre {centre:.4g} lies outside the sweep")
+    gain = np.gradient(y, x)
+    middle = int(np.argmin(np.abs(x - centre)))
+    if gain[middle] <= 0:
+        raise CircuitFailure("the transfer does not rise at its centre")
+    inside = gain >= fraction * gain[middle]
+    low = middle
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = middle
+    while high < len(x) - 1 and inside[high + 1]:
+        high += 1
+    if low == 0 or high == len(x) - 1:
+        raise CircuitFailure("the gain stays inside its band to the end of the sweep")
+
+    def edge(inner, outer):
+        # y where the gain crosses its band, between the last point inside and the first outside
+        share = (gain[inner] - fraction * gain[middle]) / (gain[inner] - gain[outer])
+        return y[inner] + share * (y[outer] - y[inner])
+
+    return y[middle] - edge(low, low - 1), edge(high, high + 1) - y[middle]

@@ -159,7 +159,7 @@ def table(summaries, named, command):
     lines = [f"Code sweep of the model under mismatch, made by: {command}",
              f"Model figures from the loop's poles with the BP drive's {named['source_ohm']:g} Ohm in series with C1, block",
              f"parameters from runs/sweep.toml (extracted VDGAs, other blocks schematic). {DRAWS} draws at each corner, seed {SEED}, each block parameter drawn alone from",
-             "the spread of its samples. Cell A's offset is not drawn (design review R26), so the spread of Q is low.", ""]
+             "the spread of its samples. Cell A's offset is not a parameter and is not drawn (design review R26).", ""]
     for summary in summaries:
         corner = summary["corner"]
         lines += [f"corner {corner}: {summary['samples']} samples, rightmost loop pole over all codes and draws "

@@ -294,3 +294,20 @@ def test_step_that_does_not_move_leaves_its_figure_out(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "decay_ratio" not in captured.out
     assert "moved" in captured.err
+
+
+def test_ccva_range_reads_the_smaller_side(tmp_path, capsys):
+    clean_log(tmp_path)
+    z = np.linspace(1.15, 2.15, 501)
+    # the same slope at vcm on both sides, a wider swing below
+    w = 1.65 + np.where(z < 1.65, 0.3 * np.tanh((z - 1.65) / 0.15), 0.2 * np.tanh((z - 1.65) / 0.1))
+    write_table(tmp_path / "range.txt", z, {"v(z)": z, "v(w1)": w, "v(vcm)": np.full_like(z, 1.65)})
+    assert cli.main(["ccva_range", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["w_below_mv"] == pytest.approx(300 * np.sqrt(0.1), rel=0.03)
+    assert found["w_range_mv"] == pytest.approx(200 * np.sqrt(0.1), rel=0.03)
+
+
+def test_ccva_range_without_its_table_fails(tmp_path):
+    clean_log(tmp_path)
+    assert cli.main(["ccva_range", str(tmp_path)]) == 1

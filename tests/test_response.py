@@ -157,3 +157,40 @@ def test_fit_error_is_the_worst_over_the_band_not_the_mean():
     bump = 1 + 0.25 * np.exp(-((np.log(frequency / 25e6)) / 0.05) ** 2)
     fit = response.fit_modes(frequency, lp, bp, hp * bump)
     assert fit["error_db"] > 0.8
+
+
+def _tanh_transfer(amplitude_low, amplitude_high, slope=2.0):
+    """A tanh on each side with the same slope at zero."""
+    x = np.linspace(-0.5, 0.5, 1001)
+    low, high = amplitude_low / slope, amplitude_high / slope
+    return x, np.where(x < 0, amplitude_low * np.tanh(x / low), amplitude_high * np.tanh(x / high))
+
+
+def test_linear_range_of_a_tanh_is_known():
+    # sech^2 = 0.9 where tanh = sqrt(0.1), so the swing is A sqrt(0.1) on each side
+    x, y = _tanh_transfer(0.2, 0.2)
+    below, above = response.linear_range(x, y, 0.0)
+    assert below == pytest.approx(0.2 * np.sqrt(0.1), rel=0.02)
+    assert above == pytest.approx(0.2 * np.sqrt(0.1), rel=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 0.4), (0.4, 0.2)])
+def test_linear_range_keeps_each_side(low, high):
+    x, y = _tanh_transfer(low, high)
+    below, above = response.linear_range(x, y, 0.0)
+    assert below == pytest.approx(low * np.sqrt(0.1), rel=0.03)
+    assert above == pytest.approx(high * np.sqrt(0.1), rel=0.03)
+
+
+def test_linear_range_of_a_falling_transfer_fails():
+    x, y = _tanh_transfer(0.2, 0.2)
+    with pytest.raises(CircuitFailure):
+        response.linear_range(x, -y, 0.0)
+
+
+def test_linear_range_needs_the_centre_inside_and_an_end_to_the_band():
+    x, y = _tanh_transfer(0.2, 0.2)
+    with pytest.raises(MeasurementError):
+        response.linear_range(x, y, 0.7)
+    with pytest.raises(CircuitFailure):
+        response.linear_range(x, 0.5 * x, 0.0)

@@ -43,12 +43,21 @@ The figures below come from `signoff run signoff/biquad.toml` (the run that CI m
 | lead_bias replica current (project row) | >= 97 % | | 97.6 % (ss_cold) | lead | met, schematic |
 | BP f0 at typical (stretch) | >= 30 MHz | 30.9 MHz | | tune | met, extracted VDGAs |
 | LP offset sigma, 30 samples (stretch) | <= 10 mV | 2.83 mV | | offset | met |
+| model BP f0 against the transistors, 10 MHz code | <= 5 % | 1.43 % | 1.46 % (ff_cold) | model | met, model against extracted VDGAs |
+| failures of the code register's bench | 0 | 0 | (one run) | logic | met, RTL in Icarus |
+| outputs unknown after reset | 0 | 0 | (one run) | logic | met, RTL in Icarus |
+| routing DRC and antenna violations of the code register | 0 | 0 | (one run) | flow | met, OpenROAD flow |
+| worst slack, slow and fast corners, 5 % derate | >= 0 ns | | 0.226 ns (slow), 0.106 ns (fast) | flow | met, OpenSTA on the final netlist |
 
 The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches 16 ports and every device, and the layout fault is caught. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner but ss_cold (-3.9 deg at tt, -9.8 deg at ff_hot). The run ends SIGNOFF OPEN.
 
 The one missed row of the filter is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the lags scale with 1/C and follow the MIM corner, which the triode lead does not, and the triode lead tracks the cells' gm over temperature only in part. At the 10 MHz code, which the specification binds, the same residual is a third as large. signoff/pending lists all of these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis and the crossings of the operating ranges.
 
 ![LP, BP and HP at tt](doc/modes_tt.png)
+
+The Python model (jamb_biquad/model.py) solves the two-integrator loop from block parameters with every loop-phase term: gm of each cell against its code current, the z and w admittances of the drawn VDGAs, the triode lead's resistance and each cell's own phase. Its command bench, model, simulates the blocks at each corner on the same netlists and compares the model with the whole filter at the 10 MHz code: f0 within 1.5 %, Q within 3.8 % and noise within 8 % at every corner. `make sweep` runs all 128 codes under mismatch at tt, ss_cold and ff_hot (runs/sweep/results.txt): every loop pole of every code and draw lies in the left half-plane, the yield of Q at the Q = 2 and 10 MHz codes is 100 % at tt, 99.9 % at ss_cold and 90.8 % at ff_hot, where the model reads Q 3.7 % above the transistors, and the model's Q at the Q = 2 code stays within 7.2 % of the transistors over the 16 f0 codes.
+
+![model against transistors over the f0 codes](doc/model_sweep.png)
 
 The code register (rtl/biquad_ctrl.sv) goes through the stock OpenROAD flow on sky130hd in the command bench flow, on a 60 um square die with a 50 um core. It has 11 flip-flops and 99 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on the final netlist and its parasitics, with a 5 % derate, gives a worst slack of 0.226 ns at the slow corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both of them hold.
 
@@ -62,7 +71,7 @@ The second runs the tests: the measurement package's pytest cases, then the sign
 
     make test
 
-`make flow` takes the code register through the OpenROAD flow and OpenSTA under build/flow, `make blocks` runs the block benches (Arbel-Goldminz cell, its phase, mirror bank, buffer, CCVA w nodes, lead), `make crossings` runs the crossings of the operating ranges outside CI, `make signoff-vdga` signs off the drawn VDGA alone, and `make plots` and `make layout-plot` remake doc/modes_tt.png and doc/vdga_layout.png.
+`make flow` takes the code register through the OpenROAD flow and OpenSTA under build/flow, `make blocks` runs the block benches (Arbel-Goldminz cell, its phase, mirror bank, buffer, CCVA w nodes, lead), `make crossings` runs the crossings of the operating ranges outside CI, `make signoff-vdga` signs off the drawn VDGA alone, `make sweep` runs the model over every code under mismatch and records runs/sweep/results.txt and doc/model_sweep.png, and `make plots` remakes every plot of the datasheet from two named runs (f0 and Q over the codes, the three modes, the noise density, the THD spectrum, the model's sweep and the drawn VDGA).
 
 The code register's Q decoder and reset codes are typed out from benches/codes.inc by `make rtl`, and the result is committed. `make logic` runs the logic bench, which compiles the committed RTL in Icarus and compares it after every clock and reset edge with a model whose table ngspice reads from the same benches/codes.inc.
 
