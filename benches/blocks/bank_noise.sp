@@ -93,6 +93,9 @@ set devices18 = ( xmpflx1.msky130_fd_pr__pfet_g5v0d10v5 xmpfclx1.msky130_fd_pr__
 set devices19 = ( xmslx2b0.msky130_fd_pr__nfet_g5v0d10v5 xmnclx2b1.msky130_fd_pr__nfet_g5v0d10v5 xmnlx2b1.msky130_fd_pr__nfet_g5v0d10v5 xmslx2b1.msky130_fd_pr__nfet_g5v0d10v5 xmnclx2b2.msky130_fd_pr__nfet_g5v0d10v5 xmnlx2b2.msky130_fd_pr__nfet_g5v0d10v5 )
 set devices20 = ( xmslx2b2.msky130_fd_pr__nfet_g5v0d10v5 xmnclx2b3.msky130_fd_pr__nfet_g5v0d10v5 xmnlx2b3.msky130_fd_pr__nfet_g5v0d10v5 xmslx2b3.msky130_fd_pr__nfet_g5v0d10v5 xmpflx2.msky130_fd_pr__pfet_g5v0d10v5 xmpfclx2.msky130_fd_pr__pfet_g5v0d10v5 )
 set devices21 = ( xmpolx2.msky130_fd_pr__pfet_g5v0d10v5 xmpoclx2.msky130_fd_pr__pfet_g5v0d10v5 )
+* branches of the clamp and lead bias
+set devices22 = ( xmpoiup.msky130_fd_pr__pfet_g5v0d10v5 xmpociup.msky130_fd_pr__pfet_g5v0d10v5 xmpoign.msky130_fd_pr__pfet_g5v0d10v5 xmpocign.msky130_fd_pr__pfet_g5v0d10v5 xmpoilb.msky130_fd_pr__pfet_g5v0d10v5 xmpocilb.msky130_fd_pr__pfet_g5v0d10v5 )
+set devices23 = ( xmncoigp.msky130_fd_pr__nfet_g5v0d10v5 xmnigp.msky130_fd_pr__nfet_g5v0d10v5 xmsigp.msky130_fd_pr__nfet_g5v0d10v5 xmncoisink.msky130_fd_pr__nfet_g5v0d10v5 xmnisink.msky130_fd_pr__nfet_g5v0d10v5 xmsisink.msky130_fd_pr__nfet_g5v0d10v5 )
 
 * each output in turn, every switch on
 set least = 1
@@ -101,7 +104,7 @@ foreach out lba1 lba2 lh1 ll1 lh2 ll2 lhx1 llx1 lhx2 llx2 lbuf
   noise v($out) iiref dec 5 1e3 1e8 1
   let least = $least
   let bad = $bad
-  foreach dev $devices0 $devices1 $devices2 $devices3 $devices4 $devices5 $devices6 $devices7 $devices8 $devices9 $devices10 $devices11 $devices12 $devices13 $devices14 $devices15 $devices16 $devices17 $devices18 $devices19 $devices20 $devices21
+  foreach dev $devices0 $devices1 $devices2 $devices3 $devices4 $devices5 $devices6 $devices7 $devices8 $devices9 $devices10 $devices11 $devices12 $devices13 $devices14 $devices15 $devices16 $devices17 $devices18 $devices19 $devices20 $devices21 $devices22 $devices23
     let term = inoise_total.m.xdut.$dev
     let thermal = inoise_total.m.xdut.{$dev}.id
     if term >= 0 and thermal >= 0
