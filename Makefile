@@ -78,6 +78,7 @@ logic:
 
 # the filter's main job at typical: the three modes and the tuning figures
 typical: all
+	$(PYTHON) -m pip install -q numpy
 	signoff sim $(CONFIG) modes tune --corner tt
 
 blocks: all

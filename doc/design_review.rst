@@ -5,7 +5,7 @@ The plan of the filter was reviewed against the requirements before any circuit 
 finding below is a failing case that was worked through by hand, with the fix taken into the plan
 and the test or run that shows it. R1 to R13 come from the first review, S1 and S2 from a second
 one, and R14 to R26 from the review of the first circuit, of the triode lead that answers it, and two
-trials that followed. A finding whose test does not exist yet says so, and the part stands on the pending list.
+trials that followed. Every finding names its test or run; a finding whose figure is still missed stands on the pending list.
 
 .. list-table::
    :header-rows: 1

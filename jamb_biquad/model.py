@@ -189,7 +189,7 @@ def output_noise(frequency, v1, v2, sources):
         return 1 / (v.g_w + s * v.c_w)
 
     def lead(v):
-        # the lead's thermal voltage in series with C drives Yc e into z
+        # the triode lead's thermal voltage in series with C drives Yc e into z
         return np.sqrt(4 * BOLTZMANN * sources.temperature * v.r) * np.abs(_value(_cap_admittance(v), s))
 
     gain = sources.buffer_gain
