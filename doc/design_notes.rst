@@ -390,3 +390,11 @@ Operating point that fell back to a transient one
    Transient op started"). Every bench's post script reads run.log and leaves all its figures
    out when one of these lines is there. Decks that compute their figures in the control section
    write them to figures.txt, which the post script prints only after that check.
+
+Two-point AC sweeps and noise plot names in the model bench
+   The model's cell deck first read gm from ``ac lin 2 100k 10meg``, which ngspice 45 runs as
+   one point, so the table held a single row and the bench stopped. It now sweeps ``ac dec 5
+   100k 10meg`` and reads the points at 100 kHz and 10 MHz. Its noise runs first named their
+   spectra noise1, noise3 and so on, but ngspice numbers plots across every analysis of the run,
+   so the filter deck's spectrum was not where it looked. Each noise run now reads its spectrum
+   with ``setplot previous``.

@@ -55,7 +55,7 @@ The one missed row of the filter is the project's own: Q at the Q = 2 code drift
 
 ![LP, BP and HP at tt](doc/modes_tt.png)
 
-The Python model (jamb_biquad/model.py) solves the two-integrator loop from block parameters with every loop-phase term: gm of each cell against its code current, the z and w admittances of the drawn VDGAs, the triode lead's resistance and each cell's own phase. Its command bench, model, simulates the blocks at each corner on the same netlists and compares the model with the whole filter at the 10 MHz code: f0 within 1.5 %, Q within 3.8 % and noise within 8 % at every corner. `make sweep` runs all 128 codes under mismatch at tt, ss_cold and ff_hot (runs/sweep/results.txt): every loop pole of every code and draw lies in the left half-plane, the yield of Q at the Q = 2 and 10 MHz codes is 100 % at tt, 99.9 % at ss_cold and 90.8 % at ff_hot, where the model reads Q 3.7 % above the transistors, and the model's Q at the Q = 2 code stays within 7.2 % of the transistors over the 16 f0 codes.
+The Python model (jamb_biquad/model.py) solves the two-integrator loop from block parameters with every loop-phase term: gm of each cell against its code current, the z and w admittances of the drawn VDGAs, the triode lead's resistance and each cell's own phase. Its command bench, model, simulates the blocks at each corner on the same netlists and compares the model with the whole filter (extracted VDGAs) at the 10 MHz code, in the CI run: f0 within 1.5 %, Q within 3.8 % and noise within 8 % at every corner. `make sweep` runs all 128 codes under mismatch at tt, ss_cold and ff_hot (runs/sweep/results.txt): every loop pole of every code and draw lies in the left half-plane, the yield of Q at the Q = 2 and 10 MHz codes is 100 % at tt, 99.9 % at ss_cold and 90.8 % at ff_hot, where the model reads Q 3.7 % above the transistors, and the model's Q at the Q = 2 code stays within 7.2 % of the transistors over the 16 f0 codes.
 
 ![model against transistors over the f0 codes](doc/model_sweep.png)
 
