@@ -11,15 +11,15 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 all: $(NETLISTS) lvs layout extracted
 
-build/xschem/%.spice: cells/%.sch
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/cells' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # LVS netlists: components marked lvs_ignore (well junctions) are left out
 build/lvs/%.spice: cells/%.sch
 	@mkdir -p build/lvs $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o build/lvs $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/cells' -o build/lvs $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # The drawn VDGA is matched against one file with every subcircuit it uses.

@@ -4,6 +4,8 @@
 .param f0_10mhz = 3
 .param q1 = 3
 .param q2 = 7
+.param lead_trim_typical = 7
+.param lead_trim = {lead_trim_typical}
 
 * extra-unit lines of each Q code: kh raises gmH (q above 3), kl raises gmL (q below 3)
 * the code register's decoder and reset codes are typed out from this table (make rtl), whose
@@ -39,3 +41,13 @@ rql0 ql_line0 ql0 1k
 rql1 ql_line1 ql1 1k
 rql2 ql_line2 ql2 1k
 rql3 ql_line3 ql3 1k
+
+* lead trim, set once for each die at 27 C and 3.3 V
+vlt0 lt_line0 0 {vlogic * bit(lead_trim, 0)}
+vlt1 lt_line1 0 {vlogic * bit(lead_trim, 1)}
+vlt2 lt_line2 0 {vlogic * bit(lead_trim, 2)}
+vlt3 lt_line3 0 {vlogic * bit(lead_trim, 3)}
+rlt0 lt_line0 lt0 1k
+rlt1 lt_line1 lt1 1k
+rlt2 lt_line2 lt2 1k
+rlt3 lt_line3 lt3 1k
