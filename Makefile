@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := ag_cell mirror_bank sf_buffer w_clamp clamp_bias lead_bias lead
+LEAVES := ag_cell ag_cell_a mirror_bank sf_buffer w_clamp clamp_bias lead_bias lead
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LVS_LEAVES := $(LEAVES:%=build/lvs/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
