@@ -85,7 +85,8 @@ blocks: all
 	signoff sim $(CONFIG) ag_gm ag_hd ag_phase bank_dc bank_noise buf_ac buf_thd ccva_w ccva_range lead --corner tt
 	signoff sim $(CONFIG) ag_rz --corner tt
 	signoff sim $(CONFIG) ag_rz --corner ss_hot
-	signoff sim $(CONFIG) ag_window --corner ss_cold
+	signoff sim $(CONFIG) ag_rz ag_cascodes ag_window --corner ss_cold
+	signoff sim $(CONFIG) ag_cascodes --corner tt
 
 # datasheet plots from two named runs; ss_hot and ff_cold bound f0 at every code over the
 # five corners (sweep), so they and tt are the corners of the code plots
