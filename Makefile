@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := ag_cell mirror_bank sf_buffer w_clamp clamp_bias lead_bias lead
+LEAVES := ag_cell ag_cell_a mirror_bank sf_buffer w_clamp clamp_bias lead_bias lead
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LVS_LEAVES := $(LEAVES:%=build/lvs/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -85,7 +85,8 @@ blocks: all
 	signoff sim $(CONFIG) ag_gm ag_hd ag_phase bank_dc bank_noise buf_ac buf_thd ccva_w ccva_range lead --corner tt
 	signoff sim $(CONFIG) ag_rz --corner tt
 	signoff sim $(CONFIG) ag_rz --corner ss_hot
-	signoff sim $(CONFIG) ag_window --corner ss_cold
+	signoff sim $(CONFIG) ag_rz ag_cascodes ag_window --corner ss_cold
+	signoff sim $(CONFIG) ag_cascodes --corner tt
 
 # datasheet plots from two named runs; ss_hot and ff_cold bound f0 at every code over the
 # five corners (sweep), so they and tt are the corners of the code plots
