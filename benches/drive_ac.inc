@@ -1,7 +1,8 @@
 * the driven input through source_ohm (20 Ohm, the most the product allows), in1 otherwise tied
-* to vcm, in2 and in3 to vss
+* to vcm (in1_offset away), in2 and in3 to vss
 .param source_ohm = 20
-vin1 source1 vcm dc 0 ac {drive1}
+.param in1_offset = 0
+vin1 source1 vcm dc {in1_offset} ac {drive1}
 rin1 source1 in1 {drive1 ? source_ohm : 1e-3}
 vin2 source2 0 dc 0 ac {drive2}
 rin2 source2 in2 {drive2 ? source_ohm : 1e-3}

@@ -1,7 +1,6 @@
 """Types out an Arbel-Goldminz cell from the device table below and the cell's size table:
 python3 cells/ag_cell_sch.py > cells/ag_cell.sch, python3 cells/ag_cell_sch.py ag_cell_a > cells/ag_cell_a.sch,
-python3 cells/ag_cell_sch.py ag_rep > cells/ag_rep.sch (the servo's replica unit, every width divided by eight
-for one eighth of the current at the same density)"""
+python3 cells/ag_cell_sch.py ag_rep > cells/ag_rep.sch (the servo's replica unit at one eighth of the current)"""
 
 import sys
 
@@ -22,7 +21,14 @@ NW, NL, NNF = SIZES[cell]['ncas']
 PW, PLC, PNF = SIZES[cell]['pcas']
 un = WN / (1 + KR)
 up = WP / (1 + KR)
+# The servo's replica runs at one eighth of the current with every W/L divided by eight, so its
+# gm/I and its temperature slope follow the cells'. At a width of one eighth its pairs' offset
+# (about 9 mV) would move its output current by a fifth, so its mirrors keep the cell's widths at
+# eight times the length, its doublets twice the widths at sixteen times the length, and only its
+# cascodes, which set no current, are one eighth as wide.
 SCALE = 8 if cell == 'ag_rep' else 1
+CASCODES = ('MP5', 'MP6', 'MN5', 'MN6')
+DOUBLETS = ('MP1', 'MP2', 'MP3', 'MP4', 'MN1', 'MN2', 'MN3', 'MN4')
 N = 'sky130_fd_pr/nfet_g5v0d10v5.sym'
 P = 'sky130_fd_pr/pfet_g5v0d10v5.sym'
 devs = [
@@ -67,8 +73,12 @@ texts = []
 for name,t,x,y,W,L,nf,D,G,S,B,note in devs:
     sym = N if t=='n' else P
     model = 'nfet_g5v0d10v5' if t=='n' else 'pfet_g5v0d10v5'
-    # fingers no narrower than 1 um in the scaled replica
-    W = W / SCALE
+    if name in CASCODES:
+        W = W / SCALE
+    elif name in DOUBLETS and SCALE > 1:
+        W, L = W * 2, L * 2 * SCALE
+    else:
+        L = L * SCALE
     nf = max(1, min(nf, int(W)))
     out.append('C {%s} %d %d 0 0 {name=%s\nW=%.4g\nL=%g\nnf=%d\nmult=1\n'
        'ad="\'int((nf+1)/2) * W/nf * 0.29\'"\npd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
@@ -95,7 +105,7 @@ wells = [
  ('C3', -900, -660, 'xr', 'vss', '10f', 'n-well of the replica pair, about 80 um2'),
 ]
 for name, x, y, top, bottom, value, note in wells:
-    value = '%gf' % (float(value[:-1]) / SCALE)
+    value = '%gf' % (float(value[:-1]) * SCALE)
     out.append('C {devices/capa.sym} %d %d 0 0 {name=%s\nm=1\nvalue=%s\nlvs_ignore=open}' % (x, y, name, value))
     for dx, dy, net in ((0, -30, top), (0, 30, bottom)):
         label += 1

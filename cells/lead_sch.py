@@ -15,18 +15,22 @@ PINS = {'n': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
 LEAD = [
     ('MP1', 'p', 216, 0.5, 16, 'z', 'gate', 'top', 'top',
      'triode lead, about 330 ohm at tt; n-well on the top plate, so the body follows z'),
-    ('MN1', 'n', 4, 4, 1, 'vdd', 'top', 'shift', 'shift',
-     'level shift: senses the top plate by its gate alone, body on its source in an isolated p-well'),
+    ('MN1', 'n', 6, 6, 1, 'vdd', 'top', 'shift', 'shift',
+     'level shift: senses the top plate by its gate alone, body on its source in an isolated p-well; '
+     '36 um2, since its offset against the servo\'s copy moves R by 0.6 % a millivolt, and no larger, '
+     'since its lagging gate charge gives the top plate a negative conductance'),
     ('MN2', 'n', 160, 8, 16, 'shift', 'gls', 'vss', 'vss',
      'shift sink on the servo line, wide for 0.15 V of room at ss cold, long so that z\'s level moves its current little'),
-    ('MN3', 'n', 0.42, 20, 1, 'gate', 'vdd', 'feed', 'vss', 'feed from the shift to the gate'),
-    ('MN4', 'n', 0.42, 20, 1, 'feed', 'vdd', 'shift', 'vss',
-     'two 0.42/20 in triode, about 400 kilohm: above 2 MHz the channel bootstraps the gate to z, and '
-     'the lag of the two paths cancels in the top plate\'s conductance near 10 MHz'),
+    ('MN3', 'n', 0.42, 20, 1, 'gate', 'vdd', 'feed1', 'vss', 'feed from the shift to the gate'),
+    ('MN4', 'n', 0.42, 20, 1, 'feed1', 'vdd', 'feed2', 'vss', ''),
+    ('MN5', 'n', 0.42, 20, 1, 'feed2', 'vdd', 'feed3', 'vss', ''),
+    ('MN6', 'n', 0.42, 20, 1, 'feed3', 'vdd', 'shift', 'vss',
+     'four 0.42/20 in triode, about 800 kilohm: above 1 MHz the channel bootstraps the gate to z, and '
+     'the lags of the two paths cancel in the top plate\'s conductance up to 12 MHz'),
 ]
 LEAD_CAPS = [
     ('C1', 'top', 'vss', '50f', 'n-well of the lead, about 400 um2'),
-    ('C2', 'shift', 'vdd', '15f', 'isolated p-well of the shift, about 40 um2, deep n-well on vdd'),
+    ('C2', 'shift', 'vdd', '20f', 'isolated p-well of the shift, about 80 um2, deep n-well on vdd'),
 ]
 
 # the R gm servo: (name, type, W, L, nf, D, G, S, B, reason)
@@ -34,9 +38,12 @@ SERVO = [
     # reference
     ('MN1', 'n', 320, 8, 16, 'ilb', 'ilb', 'vss', 'vss', 'n diode at 20 uA from the bank'),
     ('MN2', 'n', 160, 8, 8, 'pd', 'ilb', 'vss', 'vss', 'half of it into the p diode'),
-    ('MP1', 'p', 20, 1, 2, 'pd', 'pd', 'vdd', 'vdd', 'p diode at 10 uA'),
-    ('MP2', 'p', 20, 1, 2, 'ibr', 'pd', 'vdd', 'vdd', 'IB of the replica unit, one eighth of the 80 uA unit'),
-    ('MP3', 'p', 8, 1, 1, 'tail', 'pd', 'vdd', 'vdd', 'error amplifier tail, 4 uA, 0.3 V of room at ss cold'),
+    ('MP1', 'p', 40, 2, 4, 'pd', 'pd', 'vdd', 'vdd', 'p diode at 10 uA'),
+    ('MP2', 'p', 40, 2, 4, 'ibr', 'pd', 'vdd', 'vdd', 'IB of the replica unit, one eighth of the 80 uA unit, 80 um2 for 1 % of gm'),
+    ('MP3', 'p', 16, 2, 2, 'tail', 'pd', 'vdd', 'vdd', 'error amplifier tail, 4 uA, 0.3 V of room at ss cold'),
+    ('MP4', 'p', 48, 2, 4, 'top', 'pd', 'vdd', 'vdd',
+     '12 uA into the divider, the nominal drive and reference currents and the replica\'s output, so that '
+     'the divider carries only their spread and the midpoint stays near the top plate\'s level'),
     # drive of the replica unit and the reference drop, in units of 85 nA from the n diode
     ('MN10', 'n', 63.92, 8, 4, 'vin', 'ilb', 'vss', 'vss', 'I_in, 47 units'),
     ('MN11', 'n', 54.4, 8, 4, 'kref', 'ilb', 'vss', 'vss', 'I_k base, 40 units'),
@@ -48,16 +55,29 @@ SERVO = [
     ('MN17', 'n', 1, 0.5, 1, 'trim1', 'lt1', 'vss', 'vss', ''),
     ('MN18', 'n', 1, 0.5, 1, 'trim2', 'lt2', 'vss', 'vss', ''),
     ('MN19', 'n', 1, 0.5, 1, 'trim3', 'lt3', 'vss', 'vss', ''),
-    # replica triode, four of the lead's fingers in series, its gate one shift below the midpoint
-    ('MP10', 'p', 13.5, 0.5, 1, 'rep1', 'rgate', 'top', 'top', 'replica of one lead finger, 64 lead R in all'),
-    ('MP11', 'p', 13.5, 0.5, 1, 'mid', 'rgate', 'rep1', 'rep1', 'each n-well on its own source'),
-    ('MP12', 'p', 13.5, 0.5, 1, 'rep2', 'rgate', 'mid', 'mid', ''),
-    ('MP13', 'p', 13.5, 0.5, 1, 'drop', 'rgate', 'rep2', 'rep2', ''),
-    ('MN20', 'n', 4, 4, 1, 'vdd', 'mid', 'rgate', 'rgate', 'shift of the replica, as each lead\'s own'),
-    ('MN21', 'n', 160, 8, 16, 'rgate', 'gls', 'vss', 'vss', 'its sink, as each lead\'s own'),
+    # replica triode, two strings of eight lead fingers (64 lead R, four times the area of one string),
+    # its gate one shift below the strings' midpoint
+    ('MP10', 'p', 13.5, 0.5, 1, 'r11', 'rgate', 'top', 'top', 'one lead finger each, n-well on its own source'),
+    ('MP11', 'p', 13.5, 0.5, 1, 'r12', 'rgate', 'r11', 'r11', ''),
+    ('MP12', 'p', 13.5, 0.5, 1, 'r13', 'rgate', 'r12', 'r12', ''),
+    ('MP13', 'p', 13.5, 0.5, 1, 'mid', 'rgate', 'r13', 'r13', ''),
+    ('MP14', 'p', 13.5, 0.5, 1, 'r15', 'rgate', 'mid', 'mid', ''),
+    ('MP15', 'p', 13.5, 0.5, 1, 'r16', 'rgate', 'r15', 'r15', ''),
+    ('MP16', 'p', 13.5, 0.5, 1, 'r17', 'rgate', 'r16', 'r16', ''),
+    ('MP17', 'p', 13.5, 0.5, 1, 'drop', 'rgate', 'r17', 'r17', ''),
+    ('MP18', 'p', 13.5, 0.5, 1, 'r21', 'rgate', 'top', 'top', ''),
+    ('MP19', 'p', 13.5, 0.5, 1, 'r22', 'rgate', 'r21', 'r21', ''),
+    ('MP20', 'p', 13.5, 0.5, 1, 'r23', 'rgate', 'r22', 'r22', ''),
+    ('MP21', 'p', 13.5, 0.5, 1, 'mid', 'rgate', 'r23', 'r23', ''),
+    ('MP22', 'p', 13.5, 0.5, 1, 'r25', 'rgate', 'mid', 'mid', ''),
+    ('MP23', 'p', 13.5, 0.5, 1, 'r26', 'rgate', 'r25', 'r25', ''),
+    ('MP24', 'p', 13.5, 0.5, 1, 'r27', 'rgate', 'r26', 'r26', ''),
+    ('MP25', 'p', 13.5, 0.5, 1, 'drop', 'rgate', 'r27', 'r27', ''),
+    ('MN20', 'n', 6, 6, 1, 'vdd', 'mid', 'rgate', 'rgate', 'shift of the replica, as each lead\'s own'),
+    ('MN21', 'n', 160, 8, 16, 'rgate', 'glsr', 'vss', 'vss', 'its sink, as each lead\'s own, on glsr, which the level above joins to gls'),
     # error amplifier, p pair in its own n-well; drop on the output side, so gls falls when R is low
-    ('MP20', 'p', 40, 4, 4, 'amp', 'kref', 'tail', 'tail', 'p pair, 160 um2 each for an offset sigma under 1 mV'),
-    ('MP21', 'p', 40, 4, 4, 'gls', 'drop', 'tail', 'tail', ''),
+    ('MP30', 'p', 40, 4, 4, 'amp', 'kref', 'tail', 'tail', 'p pair, 160 um2 each for an offset sigma under 1 mV'),
+    ('MP31', 'p', 40, 4, 4, 'gls', 'drop', 'tail', 'tail', ''),
     ('MN30', 'n', 64, 8, 8, 'amp', 'amp', 'vss', 'vss',
      'mirror load at the sinks\' density, so its node sits at gls and the amplifier has no systematic offset'),
     ('MN31', 'n', 64, 8, 8, 'gls', 'amp', 'vss', 'vss', ''),
@@ -65,15 +85,16 @@ SERVO = [
 SERVO_PARTS = [
     # (name, symbol, nets (top, bottom, body), parameters, reason)
     ('xrep', 'ag_rep.sym', None, None, 'replica unit: inp on vin, inn on top, out on drop'),
-    ('R1', 'res', ('top', 'vin', 'vss'), 'W=1\nL=30', 'R_in, 10k: 40 mV into the replica unit'),
-    ('R2', 'res', ('top', 'kmid', 'vss'), 'W=1\nL=30', 'R_k, two units of R_in: the drop the loop holds'),
-    ('R3', 'res', ('kmid', 'kref', 'vss'), 'W=1\nL=30', ''),
-    ('R4', 'res', ('vdd', 'top', 'vss'), 'W=1\nL=167', 'divider, with its 12 uA load puts the midpoint at vdd / 2'),
-    ('R5', 'res', ('top', 'vss', 'vss'), 'W=1\nL=300', ''),
+    ('R1', 'res', ('top', 'vin', 'vss'), 'W=2\nL=60', 'R_in, 10k: 40 mV into the replica unit, 2 um wide for matching'),
+    ('R2', 'res', ('top', 'kmid', 'vss'), 'W=2\nL=60', 'R_k, two units of R_in: an 80 mV drop, which keeps the '
+     'replica\'s square term small where its overdrive is 0.14 V at ss cold'),
+    ('R3', 'res', ('kmid', 'kref', 'vss'), 'W=2\nL=60', ''),
+    ('R4', 'res', ('vdd', 'top', 'vss'), 'W=1\nL=242', 'divider at vdd / 2, 80k each side'),
+    ('R5', 'res', ('top', 'vss', 'vss'), 'W=1\nL=242', ''),
     ('C1', 'mim', ('gls', 'vss'), 'W=20\nL=20', 'dominant pole of the servo, 0.8 pF'),
 ]
 SERVO_CAPS = [
-    ('C10', 'rgate', 'vdd', '15f', 'isolated p-well of the replica shift'),
+    ('C10', 'rgate', 'vdd', '20f', 'isolated p-well of the replica shift'),
     ('C11', 'tail', 'vss', '20f', 'n-well of the p pair'),
 ]
 
@@ -145,7 +166,7 @@ if __name__ == '__main__':
         sys.stdout.write(schematic('triode lead of one integrator', ['z', 'top', 'gls', 'vdd', 'vss'],
                                    LEAD, [], LEAD_CAPS))
     elif sys.argv[1:] == ['lead_bias']:
-        sys.stdout.write(schematic('R gm servo of the leads', ['ilb', 'lt0', 'lt1', 'lt2', 'lt3', 'gls', 'vdd', 'vss'],
+        sys.stdout.write(schematic('R gm servo of the leads', ['ilb', 'lt0', 'lt1', 'lt2', 'lt3', 'gls', 'glsr', 'vdd', 'vss'],
                                    SERVO, SERVO_PARTS, SERVO_CAPS))
     else:
         sys.exit('usage: lead_sch.py lead|lead_bias')

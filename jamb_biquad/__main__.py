@@ -173,6 +173,15 @@ def ccva_loop(folder):
     return figures
 
 
+def servo_loop(folder):
+    with figures_of("loop gain of the lead servo"):
+        frequency, driver_voltage = _ac(folder, "voltage.txt", "v(xdut.gls)")
+        _, load_voltage = _ac(folder, "voltage.txt", "v(xdut.glsr)")
+        _, driver_current = _ac(folder, "current.txt", "i(vprobe)")
+        margin, crossing = loop.phase_margin(frequency, loop.loop_gain(driver_voltage, load_voltage, driver_current))
+        return {"phase_margin_deg": margin, "unity_gain_khz": crossing / 1e3}
+
+
 CAPACITOR = 4e-12
 
 
@@ -222,7 +231,7 @@ def printed(folder):
 
 
 BENCHES = {"tune": tune, "sweep": sweep, "q2": q2, "modes": modes, "thd": thd, "step": step,
-           "startup": startup, "noise": noise_bench, "ccva_loop": ccva_loop, "ccva_w": ccva_w,
+           "startup": startup, "noise": noise_bench, "ccva_loop": ccva_loop, "servo_loop": servo_loop, "ccva_w": ccva_w,
            "ccva_range": ccva_range, "printed": printed}
 
 

@@ -10,7 +10,7 @@ xbank iref f0_code0 f0_code1 f0_code2 f0_code3 qh0 qh1 qh2 qh3 ql0 ql1 ql2 ql3
 + iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf vup gn gp vdn ilb_out vdd 0 mirror_bank
 vilb ilb_out ilb 0
 vservo vdd_servo vdd 0
-xlead_bias ilb lt0 lt1 lt2 lt3 gls vdd_servo 0 lead_bias
+xlead_bias ilb lt0 lt1 lt2 lt3 gls gls vdd_servo 0 lead_bias
 
 * one lead with z and the top plate held, 5 mV apart at DC; the second lead's shift is a copy
 vshift vdd_shift vdd 0
