@@ -23,7 +23,7 @@ build/lvs/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # The drawn VDGA is matched against one file with every subcircuit it uses.
-VDGA_PARTS := cells/vdga.spice cells/ccva.spice build/lvs/ag_cell.spice build/lvs/w_clamp.spice build/lvs/lead.spice
+VDGA_PARTS := cells/vdga.spice cells/ccva.spice build/lvs/ag_cell.spice build/lvs/ag_cell_a.spice build/lvs/w_clamp.spice build/lvs/lead.spice
 build/lvs/vdga.spice: $(VDGA_PARTS)
 	cat $(VDGA_PARTS) > $@
 

@@ -1,9 +1,11 @@
 vdga_phase: excess phase of one VDGA as an integrator at the top f0 code and the Q = 1 code
+.include benches/codes.inc
 .include benches/supply.inc
 .include build/lvs/ag_cell.spice
 .include build/lvs/lead_bias.spice
+.param f0_code = {f0_top} q_code = {q1}
 
-xdut p n cap w wf vcm glead gp gn iba ibb ibbx ibc ibcx vdd 0 vdga
+xdut p n cap w wf vcm gls gp gn iba ibb ibbx ibc ibcx vdd 0 vdga
 
 * w returns to cell C's inverting input on the metal link of the filter
 rlink w wf sky130_fd_pr__res_generic_m1 w=1 l=1
@@ -32,8 +34,8 @@ ribcx ibcx 0 10meg
 vgp gp 0 {vdd / 2 + 0.3 - 0.95}
 vgn gn 0 {vdd / 2 - 0.3 + 0.8}
 
-* lead gate from lead_bias with the bank's 20 uA
-xlead_bias ilb vcm glead vdd 0 lead_bias
+* the servo line from lead_bias with the bank's 20 uA, at the typical lead trim code
+xlead_bias ilb lt0 lt1 lt2 lt3 gls vdd 0 lead_bias
 iilb 0 ilb dc 20u
 rilb ilb 0 10meg
 

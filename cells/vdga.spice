@@ -2,7 +2,7 @@
 .subckt vdga p n cap w wf vcm gls gp gn iba ibb ibbx ibc ibcx vdd vss
 
 * cell A drives the inner node z
-xa p n z iba vdd vss ag_cell
+xa p n z iba vdd vss ag_cell_a
 
 xccva z w wf vcm gp gn ibb ibbx ibc ibcx vdd vss ccva
 

@@ -268,8 +268,8 @@ proc doublet {name type w l cx cy ga da gb db s b tracks} {
     return $dev
 }
 
-# Isolated p-well around an n device: deep n-well, its n-well ring and a tap on vdd,
-# brought to a riser on the ring's left side.
+# Isolated p-well around an n device: deep n-well and its n-well ring, tapped all around on an M1
+# ring with a contact every micron, brought to a riser on vdd on the ring's left side.
 proc iso_well {dev ytrack} {
     set m 2.0
     set x1 [expr {[dict get $dev left] - $m}]
@@ -278,13 +278,33 @@ proc iso_well {dev ytrack} {
     set y2 [expr {[dict get $dev top] + $m}]
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     sky130::mvdeep_nwell_draw
+    well_taps [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
     set tx [expr {$x1 - 0.03}]
     set cy [dict get $dev cy]
-    rect mcon [expr {$tx - 0.085}] [expr {$cy - 0.085}] [expr {$tx + 0.085}] [expr {$cy + 0.085}]
-    vwire m1 $tx [expr {$cy - 0.3}] [expr {$cy + 0.9}] 0.32
     via1 $tx [expr {$cy + 0.6}]
     riser $tx [list [expr {$cy + 0.6}]] $ytrack
     return [list $x1 $y1 $x2 $y2]
+}
+
+# contacts and M1 over the tap ring's centre line, on all four sides
+proc well_taps {x1 y1 x2 y2} {
+    foreach {ax ay bx by} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2  $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        if {$ax == $bx} {
+            vwire m1 $ax [expr {$ay - 0.145}] [expr {$by + 0.145}] 0.29
+            set n [expr {int(($by - $ay - 0.6) / 1.0)}]
+            for {set k 0} {$k <= $n} {incr k} {
+                set y [expr {$ay + 0.3 + $k * ($by - $ay - 0.6) / max($n, 1)}]
+                rect mcon [expr {$ax - 0.085}] [expr {$y - 0.085}] [expr {$ax + 0.085}] [expr {$y + 0.085}]
+            }
+        } else {
+            hwire m1 $ay [expr {$ax - 0.145}] [expr {$bx + 0.145}] 0.29
+            set n [expr {int(($bx - $ax - 1.0) / 1.0)}]
+            for {set k 0} {$k <= $n} {incr k} {
+                set x [expr {$ax + 0.5 + $k * ($bx - $ax - 1.0) / max($n, 1)}]
+                rect mcon [expr {$x - 0.085}] [expr {$ay - 0.085}] [expr {$x + 0.085}] [expr {$ay + 0.085}]
+            }
+        }
+    }
 }
 
 # a horizontal M2 track per net, at the y given in tracks, over the span of its vias;

@@ -7,9 +7,11 @@ set cell_bc {
     pdoublet {4.5 0.5 16}  replica {4.5 0.5 8}  pref {10 0.5 32}  tail {10 0.5 32}  pcas {10 0.5 2}
     ndoublet {3 0.5 16}  ncas {5 0.5 2}  mirror {12 2 4}  mirror_ref {12 2 4}
 }
-set cell_a $cell_bc
+set cell_a [dict replace $cell_bc ncas {6 0.8 2}]
 set lead {13.5 0.5 16}
-set feed {0.42 20 5}
+set shift {4 4 1}
+set sink {10 8 16}
+set feed {0.42 20 2}
 set clamp_p {10 0.5 2}
 set clamp_n {10 0.5 2}
 set mim_side 22.36
@@ -73,17 +75,45 @@ set y [expr {[lindex [dict get $uc bbox] 3] + $unit_gap}]
 set ucx [ag_unit CX $col_r $y $cell_bc {vcm wf w ibcx vdd vss} L {vcm vdd wf vss w ibcx}]
 unit_ports $ucx
 
-# lead row: channel, then the triode lead, the w clamp and the triode lead's gate feed
-set misc_nets {vss vdd gn gp glead vcm w lg z}
-set ychan [expr {[lindex [dict get $ucx bbox] 3] + $unit_gap}]
-set mtracks [track_table $misc_nets $ychan 1 {w lg z}]
+# Lead block: the shift sink and the clamp's n device under a channel, the triode lead, its
+# level shift, its gate feed and the clamp's p device over it.
+set misc_nets {vss gls shift vdd gn gp w lg z}
+set ybase [expr {[lindex [dict get $ucx bbox] 3] + $unit_gap}]
+set hn 0
+foreach {type size} [list n $sink n $clamp_n] {
+    lassign $size w l nf
+    lassign [mos_size $type $w $l $nf] width height
+    if {$height > $hn} {set hn $height}
+}
+set ychan [expr {$ybase + $hn + 1.0}]
+set mtracks [track_table $misc_nets $ychan 1 {w lg z shift}]
 set yrow [expr {[lindex [track_extent $mtracks] 1] + 1.2}]
+set hp 0
+foreach {type size} [list p $lead p $clamp_p n $feed] {
+    lassign $size w l nf
+    lassign [mos_size $type $w $l $nf] width height
+    if {$height > $hp} {set hp $height}
+}
+set row_top [expr {$yrow + $hp}]
+set by [expr {$row_top + 4.0}]
+set bus_c0 [expr {$by - 1.5}]
 
 track_reset
+
+# n row, tops aligned under the channel
+set ny [expr {$ybase + $hn}]
 set x [expr {$col_r + 1.5}]
+lassign $sink w l nf
+lassign [mos_size n $w $l $nf] width height
+plain SINK n $w $l $nf [expr {$x + $width / 2.0}] [expr {$ny - $height / 2.0}] shift gls vss vss $mtracks
+set x [expr {$x + $width + 3.0}]
+lassign $clamp_n w l nf
+lassign [mos_size n $w $l $nf] width height
+plain CLAMP_N n $w $l $nf [expr {$x + $width / 2.0}] [expr {$ny - $height / 2.0}] vdd gn w vss $mtracks
 
 # The triode lead's drain (c0) rises straight to the top-plate bus above the row, so the top
 # plate has no track in the channel.
+set x [expr {$col_r + 1.5}]
 lassign $lead w l nf
 lassign [mos_size p $w $l $nf] width height
 set lead_dev [mos LEAD p $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}]]
@@ -99,24 +129,33 @@ foreach {net rx ys} [bar_risers $lead_dev $lead_bars] {
 }
 # the triode lead's n-well rides on the top plate, so its body follows z
 lassign [mos_body $lead_dev] lead_bx lead_by
-set x [expr {$x + $width + 3.0}]
-set row_top [expr {$yrow + $height}]
+set x [expr {$x + $width + 5.5}]
 
-lassign $clamp_p w l nf
-lassign [mos_size p $w $l $nf] width height
-plain CLAMP_P p $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}] vss gp w vdd $mtracks
-set x [expr {$x + $width + 3.0}]
-if {$yrow + $height > $row_top} {set row_top [expr {$yrow + $height}]}
-
-lassign $clamp_n w l nf
+# The level shift sits in its own isolated p-well, raised so that the well's ring stays out of
+# the channel. Its gate senses the top plate on a riser to the top-plate bus.
+lassign $shift w l nf
 lassign [mos_size n $w $l $nf] width height
-plain CLAMP_N n $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}] vdd gn w vss $mtracks
-set x [expr {$x + $width + 3.0}]
-if {$yrow + $height > $row_top} {set row_top [expr {$yrow + $height}]}
+set x [expr {$x + 2.6}]
+set dev [mos SHIFT n $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + 2.6 + $height / 2.0}]]
+set bars [mos_bars $dev {shift vdd} {sense} {top}]
+foreach {net rx ys} [bar_risers $dev $bars] {
+    if {$net eq "sense"} {
+        via2 $rx [lindex $ys 0]
+        vwire m3 $rx [expr {[lindex $ys 0] - 0.17}] $bus_c0 0.34
+        via3 $rx $bus_c0
+        set x_sense $rx
+    } else {
+        riser $rx $ys [dict get $mtracks $net]
+    }
+}
+lassign [mos_body $dev] bx by_body
+riser $bx [list $by_body] [dict get $mtracks shift]
+iso_well $dev [dict get $mtracks vdd]
+set x [expr {$x + $width + 2.6 + 3.0}]
 
-# The feed is five long fingers in series (the kit's models stop at L = 20), too narrow for
-# bars: vias sit on its outer strips and gate pads, each net with its own riser. The triode lead's
-# gate takes the strip nearer the triode lead.
+# The feed is two long fingers in series (the kit's models stop at L = 20), too narrow for
+# bars: vias sit on its outer strips and gate pads, each net with its own riser. The triode
+# lead's gate takes the strip nearer the triode lead.
 lassign $feed w l nf
 lassign [mos_size n $w $l $nf] width height
 set cx [expr {$x + $width / 2.0}]
@@ -127,16 +166,20 @@ set s1 [lindex [dict get $dev strips] end]
 via1 $s0 $cy
 via1 $s1 $cy
 riser $s0 [list $cy] [dict get $mtracks lg]
-riser $s1 [list $cy] [dict get $mtracks glead]
+riser $s1 [list $cy] [dict get $mtracks shift]
 set ytop [dict get $dev padtop]
 foreach px [dict get $dev pads] {
     via1 $px $ytop h
 }
 hwire m2 $ytop [expr {[lindex [dict get $dev pads] 0] - 0.2}] [expr {[lindex [dict get $dev pads] end] + 0.2}] 0.32
 riser $cx [list $ytop] [dict get $mtracks vdd]
-lassign [mos_body $dev] bx by
-riser $bx [list $by] [dict get $mtracks vss]
-if {$yrow + $height > $row_top} {set row_top [expr {$yrow + $height}]}
+lassign [mos_body $dev] bx by_body
+riser $bx [list $by_body] [dict get $mtracks vss]
+set x [expr {$x + $width + 3.0}]
+
+lassign $clamp_p w l nf
+lassign [mos_size p $w $l $nf] width height
+plain CLAMP_P p $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}] vss gp w vdd $mtracks
 
 # Capacitor units in a row above, top plates (c0) joined on an M4 bus below them, next to
 # the triode lead, and bottom plates (c1) on an M4 bus above, from the generator's via3 strip at
@@ -145,8 +188,6 @@ if {$yrow + $height > $row_top} {set row_top [expr {$yrow + $height}]}
 set plate_w [expr {$mim_side + 1.86}]
 set plate_h [expr {$mim_side + 0.4}]
 set pitch [expr {$plate_w + 2.0}]
-set by [expr {$row_top + 4.0}]
-set bus_c0 [expr {$by - 1.5}]
 set bus_c1 [expr {$by + $plate_h + 1.5}]
 for {set i 0} {$i < $mim_units} {incr i} {
     set bx [expr {$col_r + 1.5 + $i * $pitch}]
@@ -173,11 +214,11 @@ hwire m4 $bus_c1 $bus1_x0 [expr {$sx + 0.24}] 1.0
 label_at m4 [expr {$bus1_x0 + 0.3}] $bus_c1 cap
 
 # lead row channel, reaching back over the trunks
-foreach net {z vcm w vdd vss} {
+foreach net {z w vdd vss} {
     via2 [dict get $trunks $net] [dict get $mtracks $net]
     track_note [dict get $mtracks $net] [dict get $trunks $net]
 }
-channel $mtracks {w lg z}
+channel $mtracks {w lg z shift}
 
 # M4 stubs from each unit's links; trunks only as long as their stubs and tracks need
 set trunk_span {}
@@ -189,7 +230,7 @@ foreach stub $stubs {
     hwire m4 $y $lx $tx 0.3
     dict lappend trunk_span $net $y
 }
-foreach net {z vcm w vdd vss} {
+foreach net {z w vdd vss} {
     dict lappend trunk_span $net [dict get $mtracks $net]
 }
 dict for {net x} $trunks {
@@ -210,7 +251,7 @@ dict for {net x} $trunks {
         label_at m3 $x $y $net
     }
 }
-foreach net {glead gp gn} {
+foreach net {gls gp gn} {
     set y [dict get $mtracks $net]
     label_at m2 [expr {[track_start $y] - 0.2}] $y $net
 }
