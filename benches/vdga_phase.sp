@@ -35,7 +35,7 @@ vgp gp 0 {vdd / 2 + 0.3 - 0.95}
 vgn gn 0 {vdd / 2 - 0.3 + 0.8}
 
 * the servo line from lead_bias with the bank's 20 uA, at the typical lead trim code
-xlead_bias ilb lt0 lt1 lt2 lt3 gls vdd 0 lead_bias
+xlead_bias ilb lt0 lt1 lt2 lt3 gls gls vdd 0 lead_bias
 iilb 0 ilb dc 20u
 rilb ilb 0 10meg
 

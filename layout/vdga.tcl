@@ -9,9 +9,9 @@ set cell_bc {
 }
 set cell_a [dict replace $cell_bc ncas {6 0.8 2}]
 set lead {13.5 0.5 16}
-set shift {4 4 1}
+set shift {6 6 1}
 set sink {10 8 16}
-set feed {0.42 20 2}
+set feed {0.42 20 4}
 set clamp_p {10 0.5 2}
 set clamp_n {10 0.5 2}
 set mim_side 22.36
