@@ -56,9 +56,10 @@ nbranch('m', 4, 'nx_m', DUMMY, '4 units, 10 uA', 'dummy switch on ncas')
 p('MPm', 'pm_x', 'pm', 'vdd', S['pu_w'], S['pu_l'], 1, 'p unit of 10 uA, vov near 0.5 v')
 p('MPmc', 'pm', 'pcas', 'pm_x', S['pc_w'], S['pc_l'], 1, 'low voltage cascode diode')
 
-def pout(tag, gate, out, units, note):
-    p('MPo' + tag, 'po_' + tag, gate, 'vdd', S['pu_w'] * units, S['pu_l'], units, note)
-    p('MPoc' + tag, out, 'pcas', 'po_' + tag, S['pc_w'] * units, S['pc_l'], units, 'cascode, l = 1 um keeps dibl low')
+def pout(tag, gate, out, units, note, cascode=True):
+    p('MPo' + tag, 'po_' + tag if cascode else out, gate, 'vdd', S['pu_w'] * units, S['pu_l'], units, note)
+    if cascode:
+        p('MPoc' + tag, out, 'pcas', 'po_' + tag, S['pc_w'] * units, S['pc_l'], units, 'cascode, l = 1 um keeps dibl low')
 
 # fixed outputs
 for tag in ('ih1', 'il1', 'ih2', 'il2'):
@@ -67,16 +68,19 @@ pout('ibuf', 'pm', 'ibuf', 2, '2 units, 20 uA')
 
 # w clamp bias: 10 uA through each string resistor and each replica
 pout('iup', 'pm', 'iup', 2, '2 units, 20 uA into the top of the string')
-pout('ign', 'pm', 'ign', 1, '1 unit, 10 uA into the n replica')
+# gn sits 0.6 V below vdd at ss cold, the unit's own vsd in the master, so no cascode fits
+pout('ign', 'pm', 'ign', 1, '1 unit, 10 uA into the n replica, no cascode', cascode=False)
 
 # lead bias: 20 uA into lead_bias's n diode
 pout('ilb', 'pm', 'ilb', 2, '2 units, 20 uA, mirrored 1:1 into each lead replica')
 
-def nout(tag, out, units, note):
-    n('MNco' + tag, out, 'ncas', 'nx_' + tag, S['nc_w'] * units, S['nc_l'], units, 'cascode of the sink')
-    nbranch(tag, units, 'nx_' + tag, DUMMY, note, 'dummy switch on ncas')
+def nout(tag, out, units, note, cascode=True):
+    if cascode:
+        n('MNco' + tag, out, 'ncas', 'nx_' + tag, S['nc_w'] * units, S['nc_l'], units, 'cascode of the sink')
+    nbranch(tag, units, 'nx_' + tag if cascode else out, DUMMY, note, 'dummy switch on ncas')
 
-nout('igp', 'igp', 4, '4 units, 10 uA out of the p replica')
+# gp sits 0.3 V above vss at ss cold, below any cascode's room
+nout('igp', 'igp', 4, '4 units, 10 uA out of the p replica, no cascode', cascode=False)
 nout('isink', 'isink', 8, '8 units, 20 uA out of the bottom of the string')
 
 # coded lines: n sum, p fold diode, p output

@@ -41,16 +41,20 @@ rl3 qls3 qlc3 1k
 xdut iref f0c0 f0c1 f0c2 f0c3 qhc0 qhc1 qhc2 qhc3 qlc0 qlc1 qlc2 qlc3
 + iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf iup ign igp isink ilb vdd_dut 0 mirror_bank
 
-* clamp and lead bias lines held near their levels in the filter
+* lead bias line held near its level in the filter, clamp lines into clamp_bias as in the
+* filter, vcm from mid-rail through 1 kOhm
 vlilb ilb 0 0.6
 vmup iup lup 0
 vmgn ign lgn 0
 vmgp igp lgp 0
 vmsink isink lsink 0
-vlup lup 0 {vdd / 2 + 0.3}
-vlgn lgn 0 {vdd / 2 + 0.6}
-vlgp lgp 0 {vdd / 2 - 0.8}
-vlsink lsink 0 {vdd / 2 - 0.3}
+vmid mid 0 {vdd / 2}
+rmid mid vcm 1k
+xclamp vcm lup lsink lgp lgn vdd 0 clamp_bias
+
+* a w clamp on the clamp lines with w held at vcm, for its rest current
+vw w vcm 0
+xwclamp w lgp lgn vdd 0 w_clamp
 
 * output current sense
 vmba1 iba1 lba1 0
@@ -97,10 +101,7 @@ rt11 ltop t11 1k
 xsw irefs2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
 + sba1 sba2 sh1 sl1 sh2 sl2 shx1 slx1 shx2 slx2 sbuf sup sgn sgp ssink slb vdd 0 mirror_bank
 vslb slb 0 0.6
-vsup sup 0 {vdd / 2 + 0.3}
-vsgn sgn 0 {vdd / 2 + 0.6}
-vsgp sgp 0 {vdd / 2 - 0.8}
-vssink ssink 0 {vdd / 2 - 0.3}
+xclamp2 vcm sup ssink sgp sgn vdd 0 clamp_bias
 vout vo 0 1.0
 vsba1 sba1 vo 0
 vsba2 sba2 vo 0
@@ -152,6 +153,14 @@ let ign_ua = i(vmgn)*1e6
 let igp_ua = -i(vmgp)*1e6
 let isink_ua = -i(vmsink)*1e6
 print iup_ua ign_ua igp_ua isink_ua >> figures.txt
+let gp_v = v(lgp)
+let gn_v = v(lgn)
+print gp_v gn_v >> figures.txt
+
+* rest current of each w clamp device, w at vcm
+let clamp_p_rest_ua = abs(@m.xwclamp.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let clamp_n_rest_ua = abs(@m.xwclamp.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e6
+print clamp_p_rest_ua clamp_n_rest_ua >> figures.txt
 
 * top codes: qh 15, ql 15
 alterparam qhb0=1
@@ -168,6 +177,28 @@ let overhead_ma = (i(vmvdd)+i(vmiref)-iout)*1e3
 let ihx1_top_ua = i(vmhx1)*1e6
 let ilx1_top_ua = i(vmlx1)*1e6
 print overhead_ma ihx1_top_ua ilx1_top_ua >> figures.txt
+
+* vds - vdsat of every cascode with every unit on, and of the two clamp-line units that have none
+let least = 1e3
+foreach device mnrefc mnmc mncoisink mncba1u mncba1b0 mncba1b1 mncba1b2 mncba1b3 mncba2u mncba2b0 mncba2b1 mncba2b2 mncba2b3 mnchx1b0 mnchx1b1 mnchx1b2 mnchx1b3 mnchx2b0 mnchx2b1 mnchx2b2 mnchx2b3 mnclx1b0 mnclx1b1 mnclx1b2 mnclx1b3 mnclx2b0 mnclx2b1 mnclx2b2 mnclx2b3
+  let margin = 1e3 * (abs(@m.xdut.x{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.x{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+  echo "margin_{$device}_mv = $&margin" >> figures.txt
+  if margin < least
+    let least = margin
+  end
+end
+foreach device mpmc mpocih1 mpocil1 mpocih2 mpocil2 mpocibuf mpociup mpocilb mpfcba1 mpfcba2 mpfchx1 mpfchx2 mpfclx1 mpfclx2 mpocba1 mpocba2 mpochx1 mpochx2 mpoclx1 mpoclx2
+  let margin = 1e3 * (abs(@m.xdut.x{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.x{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+  echo "margin_{$device}_mv = $&margin" >> figures.txt
+  if margin < least
+    let least = margin
+  end
+end
+let cascode_margin_min_mv = least
+print cascode_margin_min_mv >> figures.txt
+let margin_mnigp_mv = 1e3 * (abs(@m.xdut.xmnigp.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnigp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+let margin_mpoign_mv = 1e3 * (abs(@m.xdut.xmpoign.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpoign.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+print margin_mnigp_mv margin_mpoign_mv >> figures.txt
 
 * compliance of every output at the top codes, against nominal
 dc vout 0.6 1.5 0.01

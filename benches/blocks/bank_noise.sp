@@ -37,7 +37,11 @@ rl3 qls3 qlc3 1k
 xdut iref f0c0 f0c1 f0c2 f0c3 qhc0 qhc1 qhc2 qhc3 qlc0 qlc1 qlc2 qlc3
 + iba1 iba2 ih1 il1 ih2 il2 ihx1 ilx1 ihx2 ilx2 ibuf iup ign igp isink ilb vdd_dut 0 mirror_bank
 vlilb ilb 0 0.6
-vlup iup 0 {vdd / 2 + 0.3}
+
+* clamp lines into clamp_bias, as in the filter
+vmid mid 0 {vdd / 2}
+rmid mid vcm 1k
+xclamp vcm iup isink igp ign vdd 0 clamp_bias
 vlgn ign 0 {vdd / 2 + 0.6}
 vlgp igp 0 {vdd / 2 - 0.8}
 vlsink isink 0 {vdd / 2 - 0.3}
@@ -94,8 +98,8 @@ set devices19 = ( xmslx2b0.msky130_fd_pr__nfet_g5v0d10v5 xmnclx2b1.msky130_fd_pr
 set devices20 = ( xmslx2b2.msky130_fd_pr__nfet_g5v0d10v5 xmnclx2b3.msky130_fd_pr__nfet_g5v0d10v5 xmnlx2b3.msky130_fd_pr__nfet_g5v0d10v5 xmslx2b3.msky130_fd_pr__nfet_g5v0d10v5 xmpflx2.msky130_fd_pr__pfet_g5v0d10v5 xmpfclx2.msky130_fd_pr__pfet_g5v0d10v5 )
 set devices21 = ( xmpolx2.msky130_fd_pr__pfet_g5v0d10v5 xmpoclx2.msky130_fd_pr__pfet_g5v0d10v5 )
 * branches of the clamp and lead bias
-set devices22 = ( xmpoiup.msky130_fd_pr__pfet_g5v0d10v5 xmpociup.msky130_fd_pr__pfet_g5v0d10v5 xmpoign.msky130_fd_pr__pfet_g5v0d10v5 xmpocign.msky130_fd_pr__pfet_g5v0d10v5 xmpoilb.msky130_fd_pr__pfet_g5v0d10v5 xmpocilb.msky130_fd_pr__pfet_g5v0d10v5 )
-set devices23 = ( xmncoigp.msky130_fd_pr__nfet_g5v0d10v5 xmnigp.msky130_fd_pr__nfet_g5v0d10v5 xmsigp.msky130_fd_pr__nfet_g5v0d10v5 xmncoisink.msky130_fd_pr__nfet_g5v0d10v5 xmnisink.msky130_fd_pr__nfet_g5v0d10v5 xmsisink.msky130_fd_pr__nfet_g5v0d10v5 )
+set devices22 = ( xmpoiup.msky130_fd_pr__pfet_g5v0d10v5 xmpociup.msky130_fd_pr__pfet_g5v0d10v5 xmpoign.msky130_fd_pr__pfet_g5v0d10v5 xmpoilb.msky130_fd_pr__pfet_g5v0d10v5 xmpocilb.msky130_fd_pr__pfet_g5v0d10v5 )
+set devices23 = ( xmnigp.msky130_fd_pr__nfet_g5v0d10v5 xmsigp.msky130_fd_pr__nfet_g5v0d10v5 xmncoisink.msky130_fd_pr__nfet_g5v0d10v5 xmnisink.msky130_fd_pr__nfet_g5v0d10v5 xmsisink.msky130_fd_pr__nfet_g5v0d10v5 )
 
 * each output in turn, every switch on
 set least = 1
