@@ -86,6 +86,11 @@ def modes(folder):
             **dict(zip(("lp_gain", "bp_gain", "hp_gain"), fit["gains"]))}
 
 
+# a fifth of the bench's 50 mV drive: below it the filter did not pass the tone, and the
+# harmonics would be read against noise and feedthrough
+THD_FLOOR_V = 10e-3
+
+
 def thd(folder):
     figures = {}
     tone = tables.read(Path(folder) / "tone.txt", least_rows=1)
@@ -98,7 +103,8 @@ def thd(folder):
         nearest = sweep[0][np.argmin(np.abs(np.log(sweep[0] / frequency)))]
         if nearest != peak:
             raise MeasurementError(f"the tone ({frequency:.6g} Hz) is not the peak of the .ac record ({peak:.6g} Hz)")
-        total, second, third = distortion.thd_pct(tables.scale(columns), tables.column(columns, "v(out)"), frequency, periods=5)
+        total, second, third = distortion.thd_pct(tables.scale(columns), tables.column(columns, "v(out)"), frequency,
+                                                   periods=5, floor=THD_FLOOR_V)
         figures = {"thd_pct": total, "hd2_pct": second, "hd3_pct": third, "tone_mhz": frequency / 1e6}
     return figures
 

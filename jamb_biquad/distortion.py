@@ -30,10 +30,12 @@ def harmonics(time, signal, frequency, periods, count=9, points_per_period=128):
     return amplitude[periods * np.arange(1, count + 1)]
 
 
-def thd_pct(time, signal, frequency, periods, count=9):
-    """(THD, second, third harmonic), each in percent of the fundamental."""
+def thd_pct(time, signal, frequency, periods, *, floor, count=9):
+    """(THD, second, third harmonic), each in percent of a fundamental of at least floor (volts)."""
+    if not floor > 0:
+        raise MeasurementError("the fundamental's floor must be positive")
     amplitude = harmonics(time, signal, frequency, periods, count)
-    if amplitude[0] == 0:
-        raise CircuitFailure("the record has no fundamental")
+    if amplitude[0] < floor:
+        raise CircuitFailure(f"the fundamental ({amplitude[0]:.3g} V) is below its floor of {floor:.3g} V")
     ratio = amplitude[1:] / amplitude[0] * 100
     return float(np.sqrt(np.sum(ratio ** 2))), float(ratio[0]), float(ratio[1])

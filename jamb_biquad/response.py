@@ -19,11 +19,16 @@ def _crossing(x, y, level):
     return None
 
 
+# least points of a band-pass sweep, in all and between its -3 dB points
+LEAST_POINTS = 20
+LEAST_IN_BAND = 3
+
+
 def bandpass(frequency, response):
     """(f0, Q) of a band-pass response: f0 at the peak, Q = f0 over the -3 dB bandwidth."""
     frequency, gain = np.asarray(frequency, float), _db(np.asarray(response))
-    if len(frequency) < 5 or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("a band-pass sweep needs five or more rising frequencies")
+    if len(frequency) < LEAST_POINTS or len(gain) != len(frequency) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"a band-pass sweep needs {LEAST_POINTS} or more rising frequencies")
     peak = int(np.argmax(gain))
     if peak in (0, len(gain) - 1):
         raise CircuitFailure(f"the response peaks at the edge of the sweep ({frequency[peak]:.4g} Hz)")
@@ -41,6 +46,9 @@ def bandpass(frequency, response):
     high = _crossing(logf[peak:], gain[peak:], level)
     if low is None or high is None:
         raise CircuitFailure("the -3 dB points are not both inside the sweep")
+    inside = int(np.sum((logf > low) & (logf < high)))
+    if inside < LEAST_IN_BAND:
+        raise MeasurementError(f"the sweep has {inside} points between the -3 dB points, fewer than {LEAST_IN_BAND}")
     return f0, f0 / (10 ** high - 10 ** low)
 
 

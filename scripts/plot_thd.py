@@ -6,6 +6,7 @@ import numpy as np
 
 import plotting
 from jamb_biquad import distortion, runs, tables
+from jamb_biquad.__main__ import THD_FLOOR_V
 
 # the window of the thd figure
 PERIODS = 5
@@ -18,7 +19,7 @@ def main(out, target, corner):
     columns = tables.read(run / "tran.txt")
     time, output = tables.scale(columns), tables.column(columns, "v(out)")
     frequency, amplitude = distortion.spectrum(time, output, tone, PERIODS)
-    total, second, third = distortion.thd_pct(time, output, tone, PERIODS)
+    total, second, third = distortion.thd_pct(time, output, tone, PERIODS, floor=THD_FLOOR_V)
     bins = np.arange(1, HARMONICS * PERIODS + 1)
     level = 20 * np.log10(np.maximum(amplitude, 1e-12) / amplitude[PERIODS])
 

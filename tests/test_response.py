@@ -18,6 +18,29 @@ def test_bandpass_known_centre_and_q(f0, q):
     assert found_q == pytest.approx(q, rel=5e-3)
 
 
+def test_bandpass_at_the_least_point_count():
+    frequency = np.geomspace(5e6, 20e6, response.LEAST_POINTS)
+    _, bp, _ = responses(frequency, 10e6, 1.0)
+    found_f0, found_q = response.bandpass(frequency, bp)
+    assert found_f0 == pytest.approx(10e6, rel=0.01)
+    assert found_q == pytest.approx(1.0, rel=0.02)
+
+
+def test_bandpass_below_the_least_point_count_fails():
+    frequency = np.geomspace(5e6, 20e6, response.LEAST_POINTS - 1)
+    _, bp, _ = responses(frequency, 10e6, 1.0)
+    with pytest.raises(MeasurementError, match="20 or more"):
+        response.bandpass(frequency, bp)
+
+
+def test_bandpass_with_the_band_between_two_points_fails():
+    # enough points in all, but at 5 a decade at most one falls inside a Q = 2 band
+    frequency = np.geomspace(1e5, 1e9, 21)
+    _, bp, _ = responses(frequency, 10e6, 2.0)
+    with pytest.raises(MeasurementError, match="between the -3 dB points"):
+        response.bandpass(frequency, bp)
+
+
 def test_bandpass_q_does_not_read_half_or_double():
     frequency = sweep()
     _, bp, _ = responses(frequency, 10e6, 2.0)
