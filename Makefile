@@ -88,15 +88,16 @@ blocks: all
 	signoff sim $(CONFIG) ag_rz ag_cascodes ag_window --corner ss_cold
 	signoff sim $(CONFIG) ag_cascodes --corner tt
 
-# datasheet plots from two named runs; ss_hot and ff_cold bound f0 at every code over the
-# five corners (sweep), so they and tt are the corners of the code plots
+# datasheet plots from two named runs. Each code plot shows tt and the two corners where its
+# figure lies furthest out over the five: ss_hot and ff_cold bound f0 at every code, ss_cold and
+# ff_hot bound Q.
 PLOT_RUNS := build/plots
 plots: all layout-plot
 	$(PYTHON) -m pip install -q matplotlib
-	signoff sim $(CONFIG) sweep --corner tt,ss_hot,ff_cold --out $(PLOT_RUNS)/sweep -j 2
+	signoff sim $(CONFIG) sweep --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --out $(PLOT_RUNS)/sweep -j 2
 	signoff sim $(CONFIG) modes noise thd --corner tt --out $(PLOT_RUNS)/tt -j 2
 	$(PYTHON) scripts/plot_f0.py $(PLOT_RUNS)/sweep doc/f0_codes.png tt ss_hot ff_cold
-	$(PYTHON) scripts/plot_q.py $(PLOT_RUNS)/sweep doc/q_codes.png tt ss_hot ff_cold
+	$(PYTHON) scripts/plot_q.py $(PLOT_RUNS)/sweep doc/q_codes.png tt ss_cold ff_hot
 	$(PYTHON) scripts/plot_modes.py $(PLOT_RUNS)/tt doc/modes_tt.png tt
 	$(PYTHON) scripts/plot_noise.py $(PLOT_RUNS)/tt doc/noise_tt.png tt
 	$(PYTHON) scripts/plot_thd.py $(PLOT_RUNS)/tt doc/thd_tt.png tt
