@@ -85,8 +85,9 @@ blocks: all
 	signoff sim $(CONFIG) ag_gm ag_hd ag_phase bank_dc bank_noise buf_ac buf_thd ccva_w ccva_range lead --corner tt
 	signoff sim $(CONFIG) ag_rz --corner tt
 	signoff sim $(CONFIG) ag_rz --corner ss_hot
-	signoff sim $(CONFIG) ag_rz ag_cascodes ag_window --corner ss_cold
+	signoff sim $(CONFIG) ag_rz ag_cascodes ag_window bank_dc --corner ss_cold
 	signoff sim $(CONFIG) ag_cascodes --corner tt
+	signoff sim $(CONFIG) bank_dc --corner ff_hot
 
 # datasheet plots from two named runs. Each code plot shows tt and the two corners where its
 # figure lies furthest out over the five: ss_hot and ff_cold bound f0 at every code, ss_cold and
