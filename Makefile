@@ -22,6 +22,9 @@ build/lvs/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/cells' -o build/lvs $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# lead_bias holds the servo's replica unit, whose schematic xschem reads from cells/
+build/xschem/lead_bias.spice build/lvs/lead_bias.spice: cells/ag_rep.sch
+
 # The drawn VDGA is matched against one file with every subcircuit it uses.
 VDGA_PARTS := cells/vdga.spice cells/ccva.spice build/lvs/ag_cell.spice build/lvs/ag_cell_a.spice build/lvs/w_clamp.spice build/lvs/lead.spice
 build/lvs/vdga.spice: $(VDGA_PARTS)
