@@ -10,6 +10,7 @@ from pathlib import Path
 Q_CODES = range(8)
 LINE_BITS = 4
 F0_BITS = 4
+TRIM_BITS = 4
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(.*?)\s*$")
 FUNC = re.compile(r"^\.func\s+(\w+)\((\w+)\)\s*=\s*\{(.*)\}\s*$")
@@ -59,7 +60,7 @@ def read_table(text):
     for name in ("kh", "kl"):
         if name not in funcs:
             raise TableError(f".func {name}(q) is missing")
-    for name in ("f0_10mhz", "q1"):
+    for name in ("f0_10mhz", "q1", "lead_trim_typical"):
         if name not in params:
             raise TableError(f".param {name} is missing")
         if not params[name].isdigit():
@@ -69,7 +70,10 @@ def read_table(text):
         raise TableError(f"f0_10mhz = {params['f0_10mhz']} is not an f0 code")
     if params["q1"] not in Q_CODES:
         raise TableError(f"q1 = {params['q1']} is not a Q code")
-    return {"kh": funcs["kh"], "kl": funcs["kl"], "f0_reset": params["f0_10mhz"], "q_reset": params["q1"]}
+    if params["lead_trim_typical"] >= 2 ** TRIM_BITS:
+        raise TableError(f"lead_trim_typical = {params['lead_trim_typical']} is not a lead trim code")
+    return {"kh": funcs["kh"], "kl": funcs["kl"], "f0_reset": params["f0_10mhz"], "q_reset": params["q1"],
+            "trim_reset": params["lead_trim_typical"]}
 
 
 def decoder(table, source):
@@ -100,6 +104,8 @@ def reset_codes(table, source):
         f"  localparam logic [3:0] F0_RESET = 4'd{table['f0_reset']};",
         f"  localparam logic [3:0] KH_RESET = 4'd{table['kh'][q]};",
         f"  localparam logic [3:0] KL_RESET = 4'd{table['kl'][q]};",
+        "  // the typical lead trim (lead_trim_typical)",
+        f"  localparam logic [3:0] LEAD_TRIM_RESET = 4'd{table['trim_reset']};",
         "endpackage",
         ""])
 

@@ -12,6 +12,8 @@ TABLE = """\
 .param f0_top = 15
 .param f0_10mhz = 4
 .param q1 = 2
+.param lead_trim_typical = 11
+.param lead_trim = {lead_trim_typical}
 .func kh(q) = {q == 7 ? 9 : q == 0 ? 3 : 0}
 .func kl(q) = {q == 1 ? 5 : q == 2 ? 1 : 2}
 .func bit(n, k) = {floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1))}
@@ -22,7 +24,13 @@ def test_table_known_answer():
     table = qdecode_sv.read_table(TABLE)
     assert table["kh"] == [3, 0, 0, 0, 0, 0, 0, 9]
     assert table["kl"] == [2, 5, 1, 2, 2, 2, 2, 2]
-    assert (table["f0_reset"], table["q_reset"]) == (4, 2)
+    assert (table["f0_reset"], table["q_reset"], table["trim_reset"]) == (4, 2, 11)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_lead_trim_at_the_ends_of_its_range(code):
+    table = qdecode_sv.read_table(TABLE.replace("lead_trim_typical = 11", f"lead_trim_typical = {code}"))
+    assert table["trim_reset"] == code
 
 
 def test_written_rtl(tmp_path):
@@ -38,6 +46,7 @@ def test_written_rtl(tmp_path):
     assert "F0_RESET = 4'd4;" in codes
     assert "KH_RESET = 4'd0;" in codes
     assert "KL_RESET = 4'd1;" in codes
+    assert "LEAD_TRIM_RESET = 4'd11;" in codes
 
 
 @pytest.mark.parametrize("old, new", [
@@ -45,6 +54,11 @@ def test_written_rtl(tmp_path):
     (".param q1 = 2", ".param q1 = {f0_top - 13}"),
     (".param q1 = 2", ".param q1 = 8"),
     (".param f0_10mhz = 4", ".param f0_10mhz = 16"),
+    (".param lead_trim_typical = 11\n", ""),
+    (".param lead_trim_typical = 11", ".param lead_trim_typical = 16"),
+    (".param lead_trim_typical = 11", ".param lead_trim_typical = -1"),
+    (".param lead_trim_typical = 11", ".param lead_trim_typical = 5.5"),
+    (".param lead_trim_typical = 11", ".param lead_trim_typical = {q1 + 9}"),
     ("q == 7 ? 9", "q == 7 ? 16"),
     ("q == 7 ? 9", "q == 8 ? 9"),
     ("q == 0 ? 3 : 0}", "q == 0 ? 3}"),
