@@ -3,6 +3,7 @@
     python3 -m jamb_biquad.logic RUN_FOLDER
 """
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -41,10 +42,9 @@ def summary(text):
 
 
 def step(what, command, folder, log):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MeasurementError(f"{command[0]} is not installed") from None
+    if shutil.which(command[0]) is None:
+        raise MeasurementError(f"{command[0]} is not installed")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / log).write_text(output)
     if result.returncode != 0:
@@ -56,6 +56,7 @@ def step(what, command, folder, log):
 def run_bench(folder, root=ROOT):
     folder = Path(folder).resolve()
     root = Path(root).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     table = folder / TABLE
     table.unlink(missing_ok=True)
 
