@@ -9,12 +9,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ports
-set inputs [get_ports {rst_n load f0_in[*] q_in[*]}]
+set inputs [get_ports {rst_n load f0_in[*] q_in[*] trim_load trim_in[*]}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.05 $outputs
 
-# The codes come from a register on the same clock elsewhere on the die.
+# The codes and the trim come from registers on the same clock elsewhere on the die.
 set_input_delay -max 8.0 -clock clk $inputs
 set_input_delay -min 1.0 -clock clk $inputs
 
