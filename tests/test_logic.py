@@ -62,6 +62,12 @@ def sources(path):
     return run
 
 
+def test_bench_makes_its_run_folder(tmp_path):
+    sources(tmp_path)
+    figures = logic.run_bench(tmp_path / "new" / "run", root=tmp_path)
+    assert figures == {"checks": 850, "failures": 0, "unknown_outputs": 0}
+
+
 def test_compile_error_fails(tmp_path, capsys):
     run = sources(tmp_path)
     with (tmp_path / "rtl/biquad_ctrl.sv").open("a") as rtl:
