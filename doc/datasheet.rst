@@ -15,8 +15,9 @@ gmB2 = gmC1 = gmL, the filter has
 and because beta1 beta2 = 1 at every Q code, the Q code does not move f0. LP, BP and HP are
 selected by the input that carries the signal (in1, in2 or in3). The output is w2, buffered by an
 n-type source follower into the monitor ADC's 1 pF sampling capacitor. A 4-bit f0 code sets f0
-from 3 to 31 MHz at typical, and a 3-bit Q code sets Q from 0.59 to 2 through the code register,
-a small synthesised block on the 1.8 V logic supply.
+from 3 to 30 MHz at typical, and a 3-bit Q code sets Q from 0.59 to 2 through the code register,
+a small synthesised block on the 1.8 V logic supply. A 4-bit lead trim, set once for each die at
+27 C and 3.3 V, holds Q at the Q = 2 code over the MIM corner and mismatch.
 
 ::
 
@@ -26,6 +27,7 @@ a small synthesised block on the 1.8 V logic supply.
               z1                  z2         +-- to n of VDGA1 and VDGA2
     in2 -C1-lead1        in3 -C2-lead2
     iref, f0_code, qh, ql -- mirror_bank -- cell currents, buffer, clamp and lead bias
+    lt0 to lt3 -- lead_bias (R gm servo) -- gls, the sinks of both leads' level shifts
     vcm (1 kOhm from the source) -- gates of cells B and C, 30 pF MIM to vss
 
 Each VDGA is an Arbel-Goldminz cell A, whose current gmA (v_p - v_n) drives the inner node z,
@@ -66,27 +68,61 @@ made, each for a reason of the process.
    against C. Its lag raises Q by Q times the lag, and at the top codes the uncompensated loop
    would oscillate, so a triode lead in series with each capacitor cancels it.
 
-Tracking lead
--------------
+Lead, servo and trim
+--------------------
 
-Each lead is a pfet in triode (216/0.5 um in 16 fingers, about 330 Ohm at tt) between z and the
-capacitor's top plate. Its gate is set by lead_bias, a replica (four 48/0.5 devices in series, so
-that its mismatch is small) whose source sits on vcm and which carries 20 uA from the bank. The
-lead's resistance therefore follows the cells' gm over process and supply, and in part over
-temperature (R gmC is 0.253 at tt, 0.274 at ss_cold and 0.238 at ss_hot, bench lead). The gate
-of each lead is fed through five 0.42/20 nfets in triode (about 1 MOhm) and is not decoupled, so
-it rides on z above about 1 MHz. The triode lead's n-well sits on the top plate, so the z swing leaves
-its conductance unchanged (under 0.01 % over z +- 70 mV, bench lead). The replica's sink is a
-wide uncascoded device (320/8) that holds 97.6 % of its diode's current with 0.24 V across it at
-ss_cold, and a push source returns the replica's current into vcm, so the 1 kOhm from the bench
-carries no bias current. The capacitor's bottom plate faces the driven pin.
+Each lead is a pfet in triode (216/0.5 um in 16 fingers, about 320 Ohm at tt) between z and the
+capacitor's top plate, and its n-well sits on the top plate, so the z swing leaves its
+conductance nearly unchanged. Its gate sits one level shift below its own top plate. An n
+follower (6/6) senses the top plate with its gate alone, so nothing draws DC current from z or
+the top plate, and its body sits on its source in an isolated p-well, so the shift does not
+depend on z's DC level. Its sink (160/8) hangs on the servo line gls. The follower drives the
+gate through four 0.42/20 nfets in triode (about 800 kOhm), so the channel bootstraps the gate
+to z above about 1 MHz. The lags of the two paths cancel, and the sense adds little conductance
+at the top plate up to 12 MHz.
 
-The lag that the triode lead cancels is budgeted by its parts at the 10 MHz code (10.67 MHz, tt, block
-benches on the schematic): the w1 and w2 poles at 215 and 175 MHz (ccva_w, Q = 1 code) lag by
-0.050 and 0.061 rad, and each integrator's cells A and B add 0.0075 and 0.0047 rad of their own
-(ag_phase), 0.135 rad in all. The MIM corner moves the lags and not the triode lead, so it leaves Q times
-0.115 times that sum, 0.031 at the Q = 2 code, against the budget of 0.03; the drawn wiring adds
-to the lags, and the residual shows in Q over the corners.
+lead_bias holds R gm constant. A replica Arbel-Goldminz unit (ag_rep) runs at one eighth of the
+80 uA unit current, with every W/L divided by eight, so its gm/I and its temperature slope
+follow cells B and C. It takes 40 mV across a poly resistor R_in, which carries a bank-derived
+current I_in, and drives its output current through a replica triode device: two strings of
+eight of the lead's fingers, 64 lead resistances in all. The replica's gate sits one follower
+shift, copied from the leads', below the strings' midpoint, so the drop's square term cancels.
+An error amplifier with a p pair and a dominant pole of 0.8 pF on gls drives the sinks' line.
+It holds the replica's drop at I_k R_k, where R_k is two units of R_in and I_k = (40 + lead_trim)
+units of the same current source. Then
+
+    R gm = (I_k / I_in) (R_k / R_in) / 8,
+
+a ratio of matched currents and matched resistors that neither the supply nor the process
+enters. The amplifier sees both leads' sinks as its load. A divider with equal arms, fed the
+nominal load by a p mirror, holds the replica's midpoint within 50 mV of the top plates' level,
+so the replica's sink and the leads' sinks see the same drain voltage. The servo and both level
+shifts draw @SERVO_UA@ uA.
+
+lead_trim scales I_k in equal steps of 1/(40 + code) of R (2.5 % at code 0, 1.8 % at code 15).
+R at code 0 is 0.73 of R at code 15. The trim takes out the MIM corner, which the lead cannot
+follow (the lags scale with 1/C and the lead's phase gm R does not), and the static mismatch of
+the lead path. It is set once for each die on a test floor, as below, and then held at every
+temperature and supply.
+
+Setting the trim
+   At 27 C and 3.3 V, with the top f0 code and the Q = 2 code loaded, in1 at vcm, in3 at vss and
+   in2 driven through 20 Ohm, Q is measured from the -3 dB points of the BP response. 1/Q falls
+   almost linearly with the code, so two codes (3 and 11) give the code for Q = 2, and the two
+   codes around it are measured as well. The code whose Q lies nearest 2 is kept. The q2 bench
+   does exactly this for each corner's process and passives and each sample's own mismatch,
+   then measures at the corner's own temperature and supply with the code held.
+
+Source impedance
+   The source that drives in2 or in3 is in series with C, so its resistance adds lead phase. With
+   the trim found through 20 Ohm and held, a 0 Ohm source raises Q at the Q = 2 code by 1.1 % at
+   the 10 MHz code (2.053 to 2.075) and by 2.8 % at the top code (2.011 to 2.068). These figures
+   are from ``signoff sim`` of the plain BP deck benches/q2.sp at tt with ``--at source_ohm=0.001,20``
+   and lead_trim 6, on the extracted VDGAs.
+
+The lag that the lead cancels is budgeted by its parts at the 10 MHz code (ccva_w, ag_phase, block
+benches on the schematic). The w nodes lag by 0.050 and 0.061 rad, and each integrator's cells A
+and B add 0.0075 and 0.0047 rad of their own.
 
 Overload clamp
 --------------
@@ -140,6 +176,10 @@ Ports
      - 1.8 V CMOS
      - static Q lines from the code register's decoder: extra current kH x 10 uA in each H cell
        and kL x 10 uA in each L cell
+   * - lt0 to lt3
+     - input
+     - 1.8 V CMOS
+     - static lead trim from the code register, set once for each die at 27 C and 3.3 V
    * - out
      - output
      - 0.48 V (ss_cold) to 1.00 V (ff_hot), 0.74 V at tt
@@ -319,6 +359,11 @@ decoded in the register (rtl/biquad_qdecode.sv) into the extra-unit lines of the
 decoder and the reset values are typed out from benches/codes.inc by ``make rtl``
 (scripts/qdecode_sv.py), the table that the analog benches read, so the two cannot differ.
 
+The lead trim is loaded on its own strobe, trim_load, because it is set once for each die at 27 C
+and 3.3 V on the test floor while f0 and Q are loaded in use. A reset returns it to the typical
+code of the code table (lead_trim_typical), so the die's code must be loaded again after every
+reset.
+
 .. list-table:: Ports of biquad_ctrl
    :header-rows: 1
 
@@ -350,6 +395,18 @@ decoder and the reset values are typed out from benches/codes.inc by ``make rtl`
      - output
      - 4, 4
      - to qh0 to qh3 and ql0 to ql3 of the filter
+   * - trim_load
+     - input
+     - 1
+     - loads trim_in on the rising clock edge
+   * - trim_in
+     - input
+     - 4
+     - next lead trim code
+   * - lead_trim
+     - output
+     - 4
+     - to lt0 to lt3 of the filter
 
 .. list-table:: Register map
    :header-rows: 1
@@ -370,20 +427,26 @@ decoder and the reset values are typed out from benches/codes.inc by ``make rtl`
      - 4
      - 0
      - decode of q_in, 6, 3, 2, 0, 0, 0, 0, 0 for q = 0 to 7
+   * - lead_trim
+     - 4
+     - 6
+     - the lead servo's reference in 16 equal steps, typical code lead_trim_typical
 
-The reset values are the 10 MHz and Q = 1 codes, a stable filter. The logic bench (Icarus,
-command bench logic) loads every f0 and Q code in both orders and all 128 pairs, holds load low
-while the inputs change, asserts reset three times, and checks every output after every clock and
-reset edge against a model whose table ngspice reads from benches/codes.inc: 744 checks,
-0 failures, and no X or Z bit after reset (logic_bench and logic_reset). With two decoder entries
-swapped (the planted logic fault) it counts 149 failures.
+The reset values are the 10 MHz and Q = 1 codes and the typical trim, a stable filter. The logic
+bench (Icarus, command bench logic) loads every f0 and Q code in both orders and all 128 pairs,
+every lead trim code alone, together with a code load and back to back, holds both strobes low
+while the inputs change, asserts reset three times (once with both strobes high), and checks
+every output after every clock and reset edge against a model whose table ngspice reads from
+benches/codes.inc: 850 checks, 0 failures, and no X or Z bit after reset (logic_bench and
+logic_reset). With two decoder entries swapped it counts 149 failures, and with the trim loaded
+on the code strobe 355 (the two planted logic faults).
 
 The register goes through the stock OpenROAD flow on sky130hd (command bench flow, flow/config.mk
-and flow/constraint.sdc) at 50 MHz on a 60 um square die with a 50 um core. It has 11 flip-flops
-and 99 cells besides fill (827 um2), routes with no DRC or antenna violation, and OpenSTA on the
-final netlist and its parasitics with a 5 % derate gives a worst slack of 0.226 ns at the slow
-corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both hold. The SDC
-takes the inputs from a register on the same clock (8 ns late, 1 ns early) and keeps a loose
+and flow/constraint.sdc) at 50 MHz on a 60 um square die with a 50 um core. It has 15 flip-flops
+and 118 cells besides fill (1085 um2), routes with no DRC or antenna violation, and OpenSTA on
+the final netlist and its parasitics with a 5 % derate gives a worst slack of @SLACK_SLOW@ ns at the
+slow corner (ss, 100 C, 1.60 V) and @SLACK_FAST@ ns at the fast one (ff, -40 C, 1.95 V), both hold.
+The SDC takes the inputs, the trim's among them, from a register on the same clock (8 ns late, 1 ns early) and keeps a loose
 output budget of 4 ns, since the code lines set static switches that settle in microseconds.
 
 Performance

@@ -238,6 +238,70 @@ Start-up limit cycle at the top codes
    add about 30 fF to w. The filter now settles in 1.4 to 1.5 us at every corner, and Q and f0
    at the 10 MHz code moved by less than 2 % at tt.
 
+Lead servo and trim
+-------------------
+
+The entries below were measured with the lead bench (bench lead) on the schematic of the lead
+and lead_bias, and q2 on the filter with both VDGAs extracted, unless they say otherwise.
+
+Top plate loaded through the gate feed
+   With the first level shift (a 4/4 follower) driving the lead's gate through the old
+   five-device feed, the top plate showed 1.36 uS at 10 MHz. The feed's 122 fF of channel hangs
+   on the gate, so the gate lags z there. Driving the gate straight from the follower gave
+   -0.9 uS instead, because the follower lags the gate's 300 fF. Fewer feed devices balance the
+   two lags. Two gave -0.03 uS at 10 MHz with the 4/4 follower, and four give 0.03 to 0.34 uS
+   over the five corners with the 6/6 follower that matching asked for. An 8/8 follower gave
+   -1.1 to -1.7 uS at 10 MHz and -2 to -5 uS at 20 to 40 MHz whatever the feed, so it was not used.
+
+Shift sinks out of room at ss_cold
+   At ss_cold the lead's gate sits about 0.2 V above vss. With 20/4 sinks, R gmC read 19.5 %
+   below its 27 C value, and R moved by -4.4 and +9.5 % over z at vcm +- 60 mV. The sinks were
+   in triode, and the replica's sink, 86 mV lower than the leads', sat deeper in triode than
+   theirs. The sinks are now 160/8, near weak inversion and long. R gmC then tracks within
+   +-3 % at every corner. R still moves by -1.2 and +2.8 % over vcm +- 60 mV at ss_cold, where
+   the sink's Early voltage is about 4 V, so that budget stays listed.
+
+Systematic offset of the error amplifier
+   The first five-transistor amplifier had a gain of 154, and its mirror node sat 0.21 V above
+   the gls line that its output drives. That left 0.6 to 1.9 mV between the replica's drop and
+   the reference, against an 80 mV drop. The mirror load now runs at the sinks' density, so
+   both nodes sit at one level, and the pair is 40/4. The servo error is now 0.1 mV or less at
+   every corner.
+
+Replica unit's offset at one eighth of the width
+   The first replica unit divided every width by eight. Its doublets were 1.5/0.5 um with about
+   9 mV of offset, against a 40 mV input. Over 30 samples at tt, R ranged from 202 to 583 Ohm,
+   and the replica's gm ranged from 0.55 to 1.59 of the cell's. The replica keeps one eighth of
+   the W/L but not of the area. Its mirrors keep the cell's widths at eight times the length,
+   its doublets twice the widths at sixteen times the length, and only the cascodes are one
+   eighth as wide. sigma(R gmC) then fell to 5.0 %, split by block with mult as follows: the
+   replica unit 3.4 %, the DAC and its poly resistors 3.0 %, the replica triode 1.8 %, the
+   followers 1.3 % and the error amplifier 0.9 %. Wider resistors (2 um), larger p mirrors,
+   a replica triode of two strings of eight lead fingers and a 6/6 follower brought it to
+   2.8 %. It is 3.6 % in the design as built, which also keeps the 40 mV input of the next
+   entry. The 1.5 % budget is missed and listed. The trim takes out the static part.
+
+Replica triode's square term at a 100 mV drop
+   A 50 mV input with a 100 mV drop read R gmC 14.3 % low at ss_cold. There the lead's
+   overdrive is only 0.14 V, so the midpoint reference no longer cancels the triode's square
+   term, and the replica reads more than 64 lead resistances. The input is back at 40 mV and
+   the drop at 80 mV, which gives +1.0 % at ss_cold.
+
+Midpoint of the replica away from the top plate
+   The first divider carried the replica's 12 uA through its own resistance, 36 kOhm with
+   unequal arms. It put the replica's midpoint 137 mV below the top plate's level at ss_cold
+   and 110 mV above it at ff_hot, and so the replica's sink below the leads' sinks or above
+   them. The divider now has equal 80 kOhm arms, and a p mirror feeds it the nominal 12 uA.
+   The midpoint stays within -43 and +32 mV of the top plate at every corner.
+
+An old netlist of lead_bias
+   The replica unit is a schematic of its own (ag_rep), and lead_bias's netlist did not depend
+   on it in the Makefile. One trial of the replica ran on the previous netlist and read the
+   same figures to the last digit, which gave it away. The rule now depends on cells/ag_rep.sch.
+
+Q at the top code at ff_hot after the trim
+   @Q2TOP_NOTE@
+
 Model
 -----
 

@@ -4,8 +4,9 @@ Design review
 The plan of the filter was reviewed against the requirements before any circuit was drawn. Each
 finding below is a failing case that was worked through by hand, with the fix taken into the plan
 and the test or run that shows it. R1 to R13 come from the first review, S1 and S2 from a second
-one, and R14 to R26 from the review of the first circuit, of the triode lead that answers it, and two
-trials that followed. Every finding names its test or run; a finding whose figure is still missed stands on the pending list.
+one, R14 to R26 from the review of the first circuit, of the triode lead that answers it, and two
+trials that followed, R27 to R42 and R48 to R50 from the review of the drawn and modelled filter and
+its trials, and R43 to R47 from the review of the plan for the lead's rebuild. Every finding names its test or run; a finding whose figure is still missed stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -225,4 +226,146 @@ trials that followed. Every finding names its test or run; a finding whose figur
        62 % again, as R24 gives. The model's sweep draws each block parameter alone and has no
        offset term, so it does not carry cell A's offset through the CCVAs.
      - As R24; make sweep prints the model's spread of Q beside it, without the offset term.
-
+   * - R27
+     - Q moves with in1's DC level: the lead's gate was held at DC while its source followed z.
+     - high
+     - Each lead's gate sits one follower shift below its own top plate (lead leaf), set by the
+       R gm servo; nothing draws DC current from z or the top plate.
+     - q2 measures Q at in1 = vcm - 20, 0 and +20 mV at every corner and sample, the worst
+       counting; bench lead prints R over z at vcm +- 60 mV.
+   * - R28
+     - Cell A's output cascode has 5 mV of margin at the top code.
+     - medium
+     - Widening lowers the cascode's vds with its vdsat and gains nothing, so cell A's n cascodes
+       are longer instead (ag_cell_a, 12/0.8); MN6 still sits 81 mV into triode at vcm - 0.15 V
+       at ss_cold, listed.
+     - ag_rz prints r_z of ag_cell_a at 110 uA over vcm +- 0.15 V at ss_cold; ag_cascodes prints
+       the cascodes' margins in the filter at the top codes and in ag_cell_a alone.
+   * - R29
+     - bank_dc held the clamp lines where the filter never puts them.
+     - medium
+     - bank_dc and bank_noise load gp and gn with clamp_bias; the clamp-line units lost their
+       cascodes, which the filter never gave room.
+     - bank_dc prints every cascode's margin and a w clamp's rest current (make blocks).
+   * - R30
+     - The drawn tail mirrors were not matched, and wire resistance split them.
+     - high
+     - @R30_FIX@
+     - @R30_TEST@
+   * - R31
+     - Every extracted figure lacked wire resistance.
+     - high
+     - Sign-off stays capacitance only; the wiring is widened so that an RC extraction agrees.
+     - @R31_TEST@
+   * - R32
+     - The floating-well check was outside CI.
+     - medium
+     - @R32_FIX@
+     - @R32_TEST@
+   * - R33
+     - The plate orientation was not shown, and a note misplaced the lead's well.
+     - medium
+     - @R33_FIX@
+     - @R33_TEST@
+   * - R34
+     - The drawn VDGA cannot be placed in a floorplan.
+     - medium
+     - Not repaired here: pins on one edge, straps and the folded feed belong to the drawn top.
+     - Listed on signoff/pending until the top is drawn.
+   * - R35
+     - The model's capacitance tests passed anything within 1 pF.
+     - high
+     - abs=0 wherever values are in farads or seconds, and cases below Q code 3.
+     - tests/test_model.py; each change named in the failing case, made in a copy, fails a case.
+   * - R36
+     - The noise prediction had one known-answer test.
+     - medium
+     - Known-answer cases on the ideal biquad: a white current at cell C2's node, a lead of known R
+       against its closed-form integral, two equal independent terms giving the square root of 2.
+     - tests/test_model.py.
+   * - R37
+     - The sweep drew mismatch from the schematic cells, not the drawn VDGAs.
+     - medium
+     - Each record keeps its drawn VDGAs' parameters and moves to other codes by its own cells.
+     - make sweep (runs/sweep/results.txt), sigma(Q) at the measured code against q2's samples.
+   * - R38
+     - The model's block bench pinned z, so no offset reached the sweep.
+     - medium
+     - The VDGA fixture closes the filter's DC loop through 1 MH and drives through 1 F.
+     - model at every corner in CI; the z levels are printed against the filter's.
+   * - R39
+     - Yields were quoted beyond what 30 samples allow.
+     - low
+     - The sweep prints the draws outside, an interval over the samples' sigma, and the model's
+       yield with its mean moved to the transistors' nominal Q.
+     - make sweep (runs/sweep/results.txt).
+   * - R40
+     - The lead could not follow the MIM corner or the cells' temperature.
+     - high
+     - R gm servo with a replica Arbel-Goldminz unit and a replica triode device, and the 4-bit
+       lead trim set at 27 C and 3.3 V for each die.
+     - q2 finds the trim at 27 C and 3.3 V on each corner's process and each sample, then
+       measures at the corner; rows q2_top and q2_top_mismatch; bench lead prints R gmC at every
+       corner against its own 27 C value (row lead_tracking).
+   * - R41
+     - Smaller gaps: plots at the wrong corners, the clamps' rest current, no floor on the
+       fundamental, a five-point band-pass.
+     - low
+     - Q plotted at tt, ss_cold and ff_hot; bank_dc prints the clamps' rest current (0.49 and
+       0.56 uA at ff_hot); thd_pct needs a fundamental above its floor; bandpass needs 20 points
+       and 3 inside the -3 dB band.
+     - make plots; tests/test_distortion.py and tests/test_response.py.
+   * - R42
+     - Trial of a trim at 27 C without a servo.
+     - measured
+     - Taken into the design as R40 and R46 say.
+     - As R40.
+   * - R43
+     - Power-down parks w where the n clamp turns fully on.
+     - high
+     - Belongs to the power-down mode, which is not built yet.
+     - Listed on signoff/pending (power-down).
+   * - R44
+     - The servo's small drop makes its offsets larger than the trim.
+     - high
+     - The replica triode is two strings of eight lead fingers with its gate one shift below their
+       midpoint, the drop is 80 mV with the replica unit's input at 40 mV, the unit's doublets have
+       64 times the area of a plain one-eighth copy, and the error amplifier's pair is 160 um2 a
+       side. sigma(R gmC) is still 3.6 %, against the 1.5 % budget, and listed.
+     - bench lead with 30 samples at tt (sigma of r_gmc); the spread of the trim codes in q2.
+   * - R45
+     - The power budget booked too little for the servo.
+     - medium
+     - Replica unit at one eighth of the CCVA unit current; servo and both level shifts at most
+       0.15 mA.
+     - Row servo_current (bench lead, every corner); power.
+   * - R46
+     - A 3-bit, 4 % trim neither reaches the low-MIM corner nor resolves Q.
+     - high
+     - 4 bits in equal steps of the servo's reference, 1/(40 + code) of R, at most 2.5 % a step,
+       spanning 0.73 to 1.0 of the top code's R; the search drives in2 through 20 Ohm, and the
+       datasheet gives Q's change with a 0 Ohm source.
+     - q2 prints the code chosen at every corner and sample.
+   * - R47
+     - A resistive sense of the top plate loads z at f0.
+     - medium
+     - The level shift senses the top plate through a MOS gate; its feed to the lead's gate is
+       balanced against the follower's lag.
+     - bench lead prints the top plate's conductance and capacitance at 10 MHz with the sense in
+       place.
+   * - R48
+     - Trial of the band-stop and all-pass drives.
+     - measured
+     - Belongs to the band-stop and all-pass modes, which are not built yet.
+     - Listed on signoff/pending (modes).
+   * - R49
+     - A binding row rested on the missing wire resistance.
+     - high
+     - @R49_FIX@
+     - @R49_TEST@
+   * - R50
+     - Trial of a trim at 27 C with an ideal R gm servo.
+     - measured
+     - Taken into the design as R40; the servo holds R gmC within the budget, and ff_hot keeps a
+       residual that R gmC does not explain.
+     - As R40; the three recorded attempts at q2_top.

@@ -1,6 +1,7 @@
 """The q2 bench: the lead trim set at 27 C and 3.3 V as a test floor sets it, then Q at the corner.
 
-    python3 -m jamb_biquad.trim
+    python3 -m jamb_biquad.trim          Q at the 10 MHz and top f0 codes, in1 at each DC level
+    python3 -m jamb_biquad.trim codes    Q at the Q = 2 code over the 16 f0 codes, in1 at vcm
 
 Runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, once for each corner
 and sample, and exits non-zero when a simulation or a reading fails.
@@ -136,26 +137,52 @@ def measure(folder, header, netlist, trim):
     return figures
 
 
-def q2_figures(folder, environment):
+def over_codes(folder, header, netlist, trim, codes_count=16):
+    """Q at the Q = 2 code and each f0 code at the corner, the trim held, and the widest miss of 2."""
+    named = codes()
+    lines = [f"alterparam q_code = {named['q2']}"]
+    for code in range(codes_count):
+        lines += [f"alterparam f0_code = {code}", "reset", SWEEP, f"wrdata bp_code{code}.txt v(out)"]
+    simulate(folder, "codes", deck(header, netlist, trim, "\n".join(lines) + "\n"))
+    figures = {}
+    for code in range(codes_count):
+        f0, figures[f"q_f0_code{code}"] = bandpass(folder, f"bp_code{code}.txt")[2]
+        figures[f"f0_code{code}_mhz"] = f0 / 1e6
+    worst = furthest(figures[f"q_f0_code{code}"] for code in range(codes_count))
+    figures["q_codes_worst_pct"] = 100 * (worst / TARGET_Q - 1)
+    return figures
+
+
+def trimmed(folder, environment):
     folder = Path(folder)
     header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
     floor = folder / "floor_header.spice"
     floor.write_text(floor_header(header.read_text()))
     measured, trim = search(folder, floor, netlist)
-    figures = {"trim_code": trim, "q_trim": measured[trim], "trim_runs": len(measured)}
+    return header, netlist, trim, {"trim_code": trim, "q_trim": measured[trim], "trim_runs": len(measured)}
+
+
+def q2_figures(folder, environment):
+    header, netlist, trim, figures = trimmed(folder, environment)
     return figures | measure(folder, header, netlist, trim)
 
 
+def codes_figures(folder, environment):
+    header, netlist, trim, figures = trimmed(folder, environment)
+    return figures | over_codes(folder, header, netlist, trim)
+
+
 def main(argv):
-    if argv:
-        print("usage: python3 -m jamb_biquad.trim", file=sys.stderr)
+    commands = {(): q2_figures, ("codes",): codes_figures}
+    if tuple(argv) not in commands:
+        print("usage: python3 -m jamb_biquad.trim [codes]", file=sys.stderr)
         return 2
     environment = dict(os.environ)
     try:
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not environment.get(name):
                 raise MeasurementError(f"{name} is not set")
-        figures = q2_figures(environment["SIGNOFF_DIR"], environment)
+        figures = commands[tuple(argv)](environment["SIGNOFF_DIR"], environment)
     except MeasurementError as error:
         print(f"q2 bench failed: {error}", file=sys.stderr)
         return 1
