@@ -76,8 +76,8 @@ SERVO = [
     ('MN20', 'n', 6, 6, 1, 'vdd', 'mid', 'rgate', 'rgate', 'shift of the replica, as each lead\'s own'),
     ('MN21', 'n', 160, 8, 16, 'rgate', 'glsr', 'vss', 'vss', 'its sink, as each lead\'s own, on glsr, which the level above joins to gls'),
     # error amplifier, p pair in its own n-well; drop on the output side, so gls falls when R is low
-    ('MP30', 'p', 40, 4, 4, 'amp', 'kref', 'tail', 'tail', 'p pair, 160 um2 each for an offset sigma under 1 mV'),
-    ('MP31', 'p', 40, 4, 4, 'gls', 'drop', 'tail', 'tail', ''),
+    ('MP30', 'p', 80, 8, 8, 'amp', 'kref', 'tail', 'tail', 'p pair, 640 um2 each, since its offset moves R by 1.2 % a millivolt'),
+    ('MP31', 'p', 80, 8, 8, 'gls', 'drop', 'tail', 'tail', ''),
     ('MN30', 'n', 64, 8, 8, 'amp', 'amp', 'vss', 'vss',
      'mirror load at the sinks\' density, so its node sits at gls and the amplifier has no systematic offset'),
     ('MN31', 'n', 64, 8, 8, 'gls', 'amp', 'vss', 'vss', ''),
@@ -86,12 +86,13 @@ SERVO_PARTS = [
     # (name, symbol, nets (top, bottom, body), parameters, reason)
     ('xrep', 'ag_rep.sym', None, None, 'replica unit: inp on vin, inn on top, out on drop'),
     ('R1', 'res', ('top', 'vin', 'vss'), 'W=2\nL=60', 'R_in, 10k: 40 mV into the replica unit, 2 um wide for matching'),
-    ('R2', 'res', ('top', 'kmid', 'vss'), 'W=2\nL=60', 'R_k, two units of R_in: an 80 mV drop, which keeps the '
-     'replica\'s square term small where its overdrive is 0.14 V at ss cold'),
-    ('R3', 'res', ('kmid', 'kref', 'vss'), 'W=2\nL=60', ''),
+    ('R2', 'res', ('top', 'kmid', 'vss'), 'W=2\nL=63', 'R_k, 2.1 units of R_in: an 84 mV drop, which keeps the '
+     'replica\'s square term small where its overdrive is 0.14 V at ss cold; the 0.1 places the fast corners\' '
+     'codes two steps from the top of the range, where Q has least room at the 10 MHz code'),
+    ('R3', 'res', ('kmid', 'kref', 'vss'), 'W=2\nL=63', ''),
     ('R4', 'res', ('vdd', 'top', 'vss'), 'W=1\nL=242', 'divider at vdd / 2, 80k each side'),
     ('R5', 'res', ('top', 'vss', 'vss'), 'W=1\nL=242', ''),
-    ('C1', 'mim', ('gls', 'vss'), 'W=20\nL=20', 'dominant pole of the servo, 0.8 pF'),
+    ('C1', 'mim', ('gls', 'vss'), 'W=28\nL=28', 'dominant pole of the servo, 1.6 pF, against the pole of the amplifier\'s mirror'),
 ]
 SERVO_CAPS = [
     ('C10', 'rgate', 'vdd', '20f', 'isolated p-well of the replica shift'),

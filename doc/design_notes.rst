@@ -299,6 +299,23 @@ An old netlist of lead_bias
    on it in the Makefile. One trial of the replica ran on the previous netlist and read the
    same figures to the last digit, which gave it away. The rule now depends on cells/ag_rep.sch.
 
+Trim codes at the ends of the range
+   With R_k at two units of R_in, the trim chose code 6 at tt, 2 at both ss corners and 13 at
+   both ff corners, the MIM corner taking most of that spread. Over 30 samples it chose 0 to 13
+   at tt, 0 to 7 at ss and 6 to 15 at ff, with eight samples at each end. An ff sample held at
+   code 15 still read Q = 2.19 at 27 C and 2.3003 at ff_hot, at the 10 MHz code with in1 at
+   vcm - 20 mV, just over the binding row's 2.3. The spread asks for more than 16 steps of at
+   most 2.5 %. Since a sample held at code 0 at ss only loses Q, and the binding rows there had
+   0.15 of margin, R_k is now 2.1 units, which moves every code two steps down. The error
+   amplifier's pair went from 40/4 to 80/8, which took sigma(R gmC) from 3.6 to 2.4 % at tt.
+   @TRIM_NOTE@
+
+Phase margin of the servo with a larger amplifier
+   A 128/16 mirror load (for matching) put about 12 pF of gate on the amplifier's mirror node,
+   whose pole then sat near 270 kHz, and the servo's phase margin fell to 55 to 61 deg, even
+   with the dominant capacitor doubled to 1.6 pF. With the load back at 64/8 and 1.6 pF on gls
+   it is 66 to 71 deg at every corner (servo_loop).
+
 Q at the top code at ff_hot after the trim
    @Q2TOP_NOTE@
 
