@@ -310,6 +310,12 @@ Trim codes at the ends of the range
    amplifier's pair went from 40/4 to 80/8, which took sigma(R gmC) from 3.6 to 2.4 % at tt.
    @TRIM_NOTE@
 
+Negative noise from the trim's switches
+   The trim's code switches were first 1/0.5, like a logic switch, and carry only 85 to 680 nA.
+   At ff_cold the kit gave four of them negative thermal noise, and the noise bench refused the
+   run. At the bank's size (6/1) every term is positive at every corner, with the typical code
+   and with every switch on (noise with lead_trim 15).
+
 Phase margin of the servo with a larger amplifier
    A 128/16 mirror load (for matching) put about 12 pF of gate on the amplifier's mirror node,
    whose pole then sat near 270 kHz, and the servo's phase margin fell to 55 to 61 deg, even
