@@ -35,7 +35,8 @@ extracted: build/extracted/vdga_merged.spice
 
 build/extracted/vdga_merged.spice: build/layout/vdga.mag build/lvs/vdga.spice scripts/merge_fingers.py
 	signoff extract signoff/vdga.toml vdga
-	$(PYTHON) scripts/merge_fingers.py build/extracted/vdga.spice > $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vdga.spice > $@.part
+	mv $@.part $@
 
 layout: build/layout/vdga.mag
 
@@ -59,7 +60,7 @@ signoff-vdga: layout lvs
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/vdga.gds doc/vdga_layout.png
 
-test: pytest signoff
+test: pytest layout-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

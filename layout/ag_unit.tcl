@@ -31,6 +31,12 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
 # vertical and horizontal wires, centred on the line given
 proc vwire {layer x y1 y2 width} {
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
@@ -91,17 +97,28 @@ proc mos {name type w l nf cx cy} {
 
 # Joins a device's terminals on M2 bars and returns {net y lo hi ...}, each bar's net,
 # height and the span of its vias. stripnets gives each strip's net (by index),
-# gatenets and gatesides each finger's gate net and pad side.
-proc mos_bars {dev stripnets gatenets gatesides} {
+# gatenets and gatesides each finger's gate net and pad side. A gate net of "-" marks an end
+# dummy, whose pad is tied to its outer strip. order, where given, lists the strip nets from
+# the lowest bar to the highest, evenly spaced over the diffusion.
+proc mos_bars {dev stripnets gatenets gatesides {order {}}} {
     set w [dict get $dev w]
     set cy [dict get $dev cy]
-    set levels [list [expr {$cy - $w / 2.0 + 0.3}] [expr {$cy + $w / 2.0 - 0.3}] $cy]
-    set slot 0
+    set lo [expr {$cy - $w / 2.0 + 0.3}]
+    set hi [expr {$cy + $w / 2.0 - 0.3}]
     set spans {}
-    foreach net $stripnets {
-        if {![dict exists $spans $net]} {
-            dict set spans $net [list [lindex $levels $slot] {}]
-            incr slot
+    if {[llength $order] > 0} {
+        set step [expr {[llength $order] > 1 ? ($hi - $lo) / ([llength $order] - 1) : 0}]
+        foreach net $order {
+            dict set spans $net [list [expr {$lo + [dict size $spans] * $step}] {}]
+        }
+    } else {
+        set levels [list $lo $hi $cy]
+        set slot 0
+        foreach net $stripnets {
+            if {![dict exists $spans $net]} {
+                dict set spans $net [list [lindex $levels $slot] {}]
+                incr slot
+            }
         }
     }
     foreach x [dict get $dev strips] net $stripnets {
@@ -109,9 +126,21 @@ proc mos_bars {dev stripnets gatenets gatesides} {
         via1 $x $y
         dict set spans $net [list $y [lappend xs $x]]
     }
+    set strips [dict get $dev strips]
+    set last [expr {[llength [dict get $dev pads]] - 1}]
+    set finger 0
     foreach x [dict get $dev pads] net $gatenets side $gatesides {
         set y [dict get $dev pad$side]
         via1 $x $y h
+        if {$net eq "-"} {
+            set sx [lindex $strips [expr {$finger == 0 ? 0 : $last + 1}]]
+            set ys [expr {$side eq "top" ? $cy + $w / 2.0 - 0.25 : $cy - $w / 2.0 + 0.25}]
+            via1 $sx $ys
+            vwire m2 $sx [expr {$side eq "top" ? $ys - 0.16 : $ys + 0.16}] $y 0.26
+            hwire m2 $y [expr {min($sx, $x) - 0.13}] [expr {max($sx, $x) + 0.16}] 0.32
+            incr finger
+            continue
+        }
         set key "$net $side"
         if {[dict exists $spans $key]} {
             lassign [dict get $spans $key] y xs
@@ -119,13 +148,51 @@ proc mos_bars {dev stripnets gatenets gatesides} {
             set xs {}
         }
         dict set spans $key [list $y [lappend xs $x]]
+        incr finger
     }
     set bars {}
     dict for {key span} $spans {
         lassign $span y xs
+        if {[llength $xs] == 0} continue
         lappend bars [lindex $key 0] $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
     return $bars
+}
+
+# Strap over a row's source bar at height ybar and its dummies' gate bar at ypad: M3 and M4
+# over the whole row, a via2 between every second pair of strips and a via3 every 2 um. The M4
+# reaches out past the row's edge (dir -1 below, +1 above) under a row of via4 to the supply
+# rail on M5; returns the rail's centre line.
+proc row_strap {dev ybar ypad dir} {
+    set strips [dict get $dev strips]
+    set y1 [expr {min($ybar, $ypad) - 0.3}]
+    set y2 [expr {max($ybar, $ypad) + 0.3}]
+    set x1 [expr {[lindex $strips 0] - 0.2}]
+    set x2 [expr {[lindex $strips end] + 0.2}]
+    rect m3 $x1 $y1 $x2 $y2
+    for {set k 0} {$k < [llength $strips] - 1} {incr k 2} {
+        via2 [expr {([lindex $strips $k] + [lindex $strips [expr {$k + 1}]]) / 2.0}] $ybar
+    }
+    set pads [dict get $dev pads]
+    via2 [expr {([lindex $pads 0] + [lindex $pads 1]) / 2.0}] $ypad
+    via2 [expr {([lindex $pads end] + [lindex $pads end-1]) / 2.0}] $ypad
+    set n [expr {max(1, int(($x2 - $x1 - 0.6) / 2.0))}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set x [expr {$x1 + 0.3 + $k * ($x2 - $x1 - 0.6) / $n}]
+        via3 $x [expr {($y1 + $y2) / 2.0}]
+    }
+    if {$dir > 0} {
+        set yrail [expr {$y2 + 0.4}]
+        rect m4 $x1 $y1 $x2 [expr {$yrail + 0.65}]
+    } else {
+        set yrail [expr {$y1 - 0.4}]
+        rect m4 $x1 [expr {$yrail - 0.65}] $x2 $y2
+    }
+    set n [expr {max(1, int(($x2 - $x1 - 1.6) / 3.0))}]
+    for {set k 0} {$k <= $n} {incr k} {
+        via4 [expr {$x1 + 0.8 + $k * ($x2 - $x1 - 1.6) / $n}] $yrail
+    }
+    return $yrail
 }
 
 # Gives each net of a device's bars a riser slot, the free one nearest the middle of its
@@ -241,15 +308,16 @@ proc plain {name type w l nf cx cy d g s b tracks} {
     return $dev
 }
 
-# A 3:1 doublet as one diffusion of 16 fingers: pairs of fingers share a drain and the
-# pairs run A A B A A B A A, so both devices have the same centroid. Device A's gates
-# are joined on the top pads, device B's on the bottom pads.
+# A 3:1 doublet as one diffusion of 16 fingers and a dummy at each end: pairs of fingers share
+# a drain and the pairs run A A B A A B A A, so both devices have the same centroid. Device A's
+# gates are joined on the top pads, device B's on the bottom pads, the dummies' on their
+# outer strips.
 proc doublet {name type w l cx cy ga da gb db s b tracks} {
     set pattern {A A B A A B A A}
-    set dev [mos $name $type $w $l 16 $cx $cy]
-    set stripnets {}
-    set gatenets {}
-    set sides {}
+    set dev [mos $name $type $w $l 18 $cx $cy]
+    set stripnets [list $s]
+    set gatenets {-}
+    set sides {top}
     for {set k 0} {$k <= 16} {incr k} {
         if {$k % 2 == 0} {
             lappend stripnets $s
@@ -258,14 +326,49 @@ proc doublet {name type w l cx cy ga da gb db s b tracks} {
             lappend stripnets [expr {$who eq "A" ? $da : $db}]
         }
     }
+    lappend stripnets $s
     foreach who $pattern {
         foreach f {0 1} {
             lappend gatenets [expr {$who eq "A" ? $ga : $gb}]
             lappend sides [expr {$who eq "A" ? "top" : "bot"}]
         }
     }
+    lappend gatenets -
+    lappend sides top
     mos_route $dev [mos_bars $dev $stripnets $gatenets $sides] $b $tracks
     return $dev
+}
+
+# Mirror row: the devices of one mirror interdigitated in one diffusion, every drain strip
+# shared by two fingers, drains in the order given (a palindrome, so every device has the row's
+# centroid), sources on one bar under the strap, a dummy at each end with its gate on the
+# source. gateside is the side toward the channel. The sources reach the supply only through
+# the strap and its rail, so that no other device's current flows in them; returns the rail's
+# centre line.
+proc mirror_row {name type w l cx cy drains gate source gateside tracks} {
+    set nf [expr {2 * [llength $drains] + 2}]
+    set dev [mos $name $type $w $l $nf $cx $cy]
+    set stripnets [list $source $source]
+    foreach drain $drains {
+        lappend stripnets $drain $source
+    }
+    lappend stripnets $source
+    set away [expr {$gateside eq "top" ? "bot" : "top"}]
+    set gatenets [concat [list $source] [lrepeat [expr {$nf - 2}] $gate] [list $source]]
+    set sides [concat [list $away] [lrepeat [expr {$nf - 2}] $gateside] [list $away]]
+    set nets [lsort -unique $drains]
+    set order [expr {$gateside eq "top" ? [concat [list $source] $nets] : [concat $nets [list $source]]}]
+    set routed {}
+    foreach {net y lo hi} [mos_bars $dev $stripnets $gatenets $sides $order] {
+        if {$net eq $source} {
+            hwire m2 $y [expr {$lo - 0.2}] [expr {$hi + 0.2}] 0.32
+        } else {
+            lappend routed $net $y $lo $hi
+        }
+    }
+    mos_route $dev $routed $source $tracks
+    set ybar [expr {$gateside eq "top" ? $cy - $w / 2.0 + 0.3 : $cy + $w / 2.0 - 0.3}]
+    return [row_strap $dev $ybar [dict get $dev pad$away] [expr {$gateside eq "top" ? -1 : 1}]]
 }
 
 # Isolated p-well around an n device: deep n-well and its n-well ring, tapped all around on an M1
@@ -343,6 +446,22 @@ proc track_extent {tracks} {
     return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
+# outline of an entry of a unit's rows: type, w, l and fingers
+proc unit_outline {sizes dev type nmirror pmirror} {
+    switch $dev {
+        nmirror {return $nmirror}
+        pmirror {return $pmirror}
+        ndoublet - pdoublet {
+            lassign [dict get $sizes $dev] w l nf
+            return [list $type $w $l 18]
+        }
+        default {
+            lassign [dict get $sizes $dev] w l nf
+            return [list $type $w $l $nf]
+        }
+    }
+}
+
 # One Arbel-Goldminz unit in the box from x0 to the right, from y0 up. The n row sits at the
 # bottom, then the n and p channels, then the p row. Links on M3 join the channels at the
 # side given (R or L), where the unit's ports leave on M4 stubs at the heights returned.
@@ -364,17 +483,49 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
     set dn2 ${prefix}_dn2
     set wide [list $inp $inn $out $spa $spb $sna $snb $dn1 $dn2 $dp1 $dp2]
 
+    # Each row holds, from the far end toward the links, doublet a, the mirror row and doublet
+    # b, so that each doublet's common source reaches the mirror row as the mirror image of the
+    # other's, then the cascodes (and the replica pair on the p side). The mirror rows run
+    # A B C D D C B A (n: diode, tail a, tail b, p reference feed) and (A B C C B A) x 8 (p:
+    # reference, tail a, tail b).
+    lassign [dict get $sizes mirror] w l nf
+    set nmirror [list n $w $l [expr {4 * $nf + 2}]]
+    set ndrains {}
+    for {set k 0} {$k < $nf / 4} {incr k} {
+        lappend ndrains $ib $sna $snb $vpb $vpb $snb $sna $ib
+    }
+    lassign [dict get $sizes tail] w l nf
+    set pmirror [list p $w $l [expr {3 * $nf + 2}]]
+    set pdrains {}
+    for {set k 0} {$k < $nf / 4} {incr k} {
+        lappend pdrains $xr $spa $spb $spb $spa $xr
+    }
+    set ndevs [list \
+            ndoublet MN1 {} {} {} \
+            nmirror MN7 {} {} {} \
+            ndoublet MN3 {} {} {} \
+            ncas MN5 $vdd $spa $dn1 \
+            ncas MN6 $out $spa $dn2]
+    set pdevs [list \
+            pdoublet MP1 {} {} {} {} \
+            pmirror MP7 {} {} {} {} \
+            pdoublet MP3 {} {} {} {} \
+            replica MP11 $vpb $inn $xr $xr \
+            replica MP10 $vpb $inp $xr $xr \
+            pcas MP5 $vss $snb $dp1 $vdd \
+            pcas MP6 $out $snb $dp2 $vdd]
+
     # row heights
     set hn 0
-    foreach dev {mirror mirror_ref ncas ndoublet} {
-        lassign [dict get $sizes $dev] w l nf
+    foreach {dev name d g s} $ndevs {
+        lassign [unit_outline $sizes $dev n $nmirror $pmirror] type w l nf
         lassign [mos_size n $w $l $nf] width height
         if {$dev eq "ndoublet"} {set height [expr {$height + 5.5}]}
         if {$height > $hn} {set hn $height}
     }
     set hp 0
-    foreach dev {tail pref replica pcas pdoublet} {
-        lassign [dict get $sizes $dev] w l nf
+    foreach {dev name d g s b} $pdevs {
+        lassign [unit_outline $sizes $dev p $nmirror $pmirror] type w l nf
         lassign [mos_size p $w $l $nf] width height
         if {$height > $hp} {set hp $height}
     }
@@ -389,37 +540,16 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
     set prow [expr {[lindex [track_extent $ptracks] 1] + 1.2}]
 
     # placement from the far end toward the links
-    set ndevs [list \
-            mirror_ref MN10 $vpb $ib $vss \
-            mirror MN7 $ib $ib $vss \
-            mirror MN8 $sna $ib $vss \
-            ndoublet MN1 {} {} {} \
-            mirror MN9 $snb $ib $vss \
-            ndoublet MN3 {} {} {} \
-            ncas MN5 $vdd $spa $dn1 \
-            ncas MN6 $out $spa $dn2]
-    set pdevs [list \
-            pref MP7 $xr $vpb $vdd $vdd \
-            tail MP9 $spb $vpb $vdd $vdd \
-            pdoublet MP3 {} {} {} {} \
-            replica MP11 $vpb $inn $xr $xr \
-            replica MP10 $vpb $inp $xr $xr \
-            pdoublet MP1 {} {} {} {} \
-            tail MP8 $spa $vpb $vdd $vdd \
-            pcas MP5 $vss $snb $dp1 $vdd \
-            pcas MP6 $out $snb $dp2 $vdd]
-
     set x [expr {$x0 + 1.5}]
     set nplace {}
     foreach {dev name d g s} $ndevs {
-        lassign [dict get $sizes $dev] w l nf
+        lassign [unit_outline $sizes $dev n $nmirror $pmirror] type w l nf
+        lassign [mos_size n $w $l $nf] width height
         if {$dev eq "ndoublet"} {
-            lassign [mos_size n $w $l 16] width height
-            set x [expr {$x + 2.0}]
+            set x [expr {$x + 2.6}]
             lappend nplace [expr {$x + $width / 2.0}]
             set x [expr {$x + $width + 2.6 + $gap}]
         } else {
-            lassign [mos_size n $w $l $nf] width height
             lappend nplace [expr {$x + $width / 2.0}]
             set x [expr {$x + $width + $gap}]
         }
@@ -428,8 +558,7 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
     set x [expr {$x0 + 1.5}]
     set pplace {}
     foreach {dev name d g s b} $pdevs {
-        lassign [dict get $sizes $dev] w l nf
-        if {$dev eq "pdoublet"} {set nf 16}
+        lassign [unit_outline $sizes $dev p $nmirror $pmirror] type w l nf
         lassign [mos_size p $w $l $nf] width height
         lappend pplace [expr {$x + $width / 2.0}]
         set x [expr {$x + $width + $gap}]
@@ -459,9 +588,9 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
     # n row, tops aligned under the n channel
     set ny [expr {$y0 + $hn}]
     foreach {dev name d g s} $ndevs cx $nplace {
-        lassign [dict get $sizes $dev] w l nf
+        lassign [unit_outline $sizes $dev n $nmirror $pmirror] type w l nf
+        lassign [mos_size n $w $l $nf] width height
         if {$dev eq "ndoublet"} {
-            lassign [mos_size n $w $l 16] width height
             set cy [expr {$ny - 2.6 - $height / 2.0}]
             if {$name eq "MN1"} {
                 set dev [doublet ${prefix}_$name n $w $l $cx $cy $inp $dn1 $inn $dn2 $sna $sna $ntracks]
@@ -469,8 +598,10 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
                 set dev [doublet ${prefix}_$name n $w $l $cx $cy $inn $dn2 $inp $dn1 $snb $snb $ntracks]
             }
             iso_well $dev [dict get $ntracks $vdd]
+        } elseif {$dev eq "nmirror"} {
+            set cy [expr {$ny - $height / 2.0}]
+            set rail_vss [mirror_row ${prefix}_MN7 n $w $l $cx $cy $ndrains $ib $vss top $ntracks]
         } else {
-            lassign [mos_size n $w $l $nf] width height
             set cy [expr {$ny - $height / 2.0}]
             plain ${prefix}_$name n $w $l $nf $cx $cy $d $g $s $vss $ntracks
         }
@@ -478,14 +609,15 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
 
     # p row, bottoms aligned over the p channel
     foreach {dev name d g s b} $pdevs cx $pplace {
-        lassign [dict get $sizes $dev] w l nf
-        if {$dev eq "pdoublet"} {set nf 16}
+        lassign [unit_outline $sizes $dev p $nmirror $pmirror] type w l nf
         lassign [mos_size p $w $l $nf] width height
         set cy [expr {$prow + $height / 2.0}]
         if {$name eq "MP1"} {
             doublet ${prefix}_$name p $w $l $cx $cy $inp $dp1 $inn $dp2 $spa $spa $ptracks
         } elseif {$name eq "MP3"} {
             doublet ${prefix}_$name p $w $l $cx $cy $inn $dp2 $inp $dp1 $spb $spb $ptracks
+        } elseif {$dev eq "pmirror"} {
+            set rail_vdd [mirror_row ${prefix}_MP7 p $w $l $cx $cy $pdrains $vpb $vdd bot $ptracks]
         } else {
             plain ${prefix}_$name p $w $l $nf $cx $cy $d $g $s $b $ptracks
         }
@@ -511,11 +643,21 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
             track_note $y $lx
         }
         if {[dict exists $stubs $net]} {lappend ys [dict get $stubs $net]}
+        # the supply links also reach their rails, where the unit's other supply currents enter
+        if {$net eq $vdd} {
+            lappend ys $rail_vdd
+            via3 $lx $rail_vdd
+            via4 $lx $rail_vdd
+        } elseif {$net eq $vss} {
+            lappend ys $rail_vss
+            via3 $lx $rail_vss
+            via4 $lx $rail_vss
+        }
         vwire m3 $lx [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}] 0.34
         dict set linkmap $net $lx
     }
     channel $ntracks $wide
     channel $ptracks $wide
     set top [expr {$prow + $hp}]
-    return [dict create bbox [list $x0 $y0 $xend $top] links $linkmap stubs $stubs]
+    return [dict create bbox [list $x0 $y0 $xend $top] links $linkmap stubs $stubs rails [list $rail_vdd $rail_vss]]
 }

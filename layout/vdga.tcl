@@ -4,8 +4,8 @@
 # sizes: finger width, length and fingers of each device, in um
 # (a doublet is always 16 fingers, 12 for its three-unit side and 4 for the other)
 set cell_bc {
-    pdoublet {4.5 0.5 16}  replica {4.5 0.5 8}  pref {10 0.5 32}  tail {10 0.5 32}  pcas {10 0.5 2}
-    ndoublet {3 0.5 16}  ncas {5 0.5 2}  mirror {12 2 4}  mirror_ref {12 2 4}
+    pdoublet {4.5 0.5 16}  replica {4.5 0.5 8}  tail {10 0.5 32}  pcas {10 0.5 2}
+    ndoublet {3 0.5 16}  ncas {5 0.5 2}  mirror {12 2 4}
 }
 set cell_a [dict replace $cell_bc ncas {6 0.8 2}]
 set lead {13.5 0.5 16}
@@ -111,22 +111,69 @@ lassign $clamp_n w l nf
 lassign [mos_size n $w $l $nf] width height
 plain CLAMP_N n $w $l $nf [expr {$x + $width / 2.0}] [expr {$ny - $height / 2.0}] vdd gn w vss $mtracks
 
-# The triode lead's drain (c0) rises straight to the top-plate bus above the row, so the top
-# plate has no track in the channel.
+# The triode lead carries the capacitor's current, so its strips are strapped over their whole
+# length: a column of via1 on each strip, an M2 stripe over it, and two M3 and M4 plates, z over
+# the lower half and the top plate over the upper half. The gate pads are joined below the
+# device. z arrives on M5 from cell A's output and on an M3 riser from the channel (cells B),
+# so that both meet on the lead's own plate.
 set x [expr {$col_r + 1.5}]
 lassign $lead w l nf
 lassign [mos_size p $w $l $nf] width height
 set lead_dev [mos LEAD p $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}]]
-set lead_strips [lmap k [lsearch -all [dict get $lead_dev strips] *] {expr {$k % 2 ? "c0" : "z"}}]
-set lead_bars [mos_bars $lead_dev $lead_strips [lrepeat $nf lg] [lrepeat $nf top]]
-foreach {net rx ys} [bar_risers $lead_dev $lead_bars] {
-    if {$net eq "c0"} {
-        set x_c0 $rx
-        set y_c0 [lindex $ys 0]
-    } else {
-        riser $rx $ys [dict get $mtracks $net]
+set lead_gate lg
+set cy [dict get $lead_dev cy]
+set strips [dict get $lead_dev strips]
+set px1 [expr {[lindex $strips 0] - 0.3}]
+set px2 [expr {[lindex $strips end] + 0.3}]
+set zy1 [expr {$cy - $w / 2.0 + 0.35}]
+set zy2 [expr {$cy - 0.4}]
+set ty1 [expr {$cy + 0.4}]
+set vias [expr {int(($w - 0.7) / 0.8)}]
+foreach sx $strips k [lsearch -all $strips *] {
+    for {set i 0} {$i <= $vias} {incr i} {
+        set y [expr {$cy - $w / 2.0 + 0.35 + $i * ($w - 0.7) / $vias}]
+        via1 $sx $y
+        set y2 [expr {$y + 0.4}]
+        if {$i < $vias && (($k % 2 == 0 && $y2 < $zy2 - 0.3) || ($k % 2 == 1 && $y2 > $ty1 + 0.3))} {
+            via2 $sx $y2
+        }
+    }
+    vwire m2 $sx [expr {$cy - $w / 2.0 + 0.19}] [expr {$cy + $w / 2.0 - 0.19}] 0.26
+}
+rect m3 $px1 $zy1 $px2 $zy2
+rect m4 $px1 $zy1 $px2 $zy2
+rect m3 $px1 $ty1 $px2 $bus_c0
+rect m4 $px1 $ty1 $px2 [expr {$bus_c0 + 1.0}]
+for {set vx [expr {$px1 + 0.5}]} {$vx < $px2 - 0.4} {set vx [expr {$vx + 1.0}]} {
+    for {set vy [expr {$zy1 + 0.5}]} {$vy < $zy2 - 0.4} {set vy [expr {$vy + 1.0}]} {
+        via3 $vx $vy
+    }
+    for {set vy [expr {$ty1 + 0.5}]} {$vy < $bus_c0 - 0.4} {set vy [expr {$vy + 1.0}]} {
+        via3 $vx $vy
     }
 }
+rect m5 $px1 $zy1 $px2 $zy2
+for {set vx [expr {$px1 + 0.8}]} {$vx < $px2 - 0.7} {set vx [expr {$vx + 1.7}]} {
+    for {set vy [expr {$zy1 + 0.8}]} {$vy < $zy2 - 0.7} {set vy [expr {$vy + 1.7}]} {
+        via4 $vx $vy
+    }
+}
+set lead_z [list [expr {($px1 + $px2) / 2.0}] [expr {($zy1 + $zy2) / 2.0}]]
+
+# gate pads below, on a riser at the second pad; z's riser at the far end
+set ypad [dict get $lead_dev padbot]
+foreach px [dict get $lead_dev pads] {
+    via1 $px $ypad h
+}
+hwire m2 $ypad [expr {[lindex [dict get $lead_dev pads] 0] - 0.2}] [expr {[lindex [dict get $lead_dev pads] end] + 0.2}] 0.32
+set gx [lindex [dict get $lead_dev pads] 1]
+riser $gx [list $ypad] [dict get $mtracks $lead_gate]
+set rx [lindex $strips end-1]
+set ytrack [dict get $mtracks z]
+via2 $rx $ytrack
+track_note $ytrack $rx
+vwire m3 $rx [expr {$ytrack - 0.17}] [expr {$zy1 + 0.3}] 0.6
+
 # the triode lead's n-well rides on the top plate, so its body follows z
 lassign [mos_body $lead_dev] lead_bx lead_by
 set x [expr {$x + $width + 5.5}]
@@ -181,14 +228,14 @@ lassign $clamp_p w l nf
 lassign [mos_size p $w $l $nf] width height
 plain CLAMP_P p $w $l $nf [expr {$x + $width / 2.0}] [expr {$yrow + $height / 2.0}] vss gp w vdd $mtracks
 
-# Capacitor units in a row above, top plates (c0) joined on an M4 bus below them, next to
-# the triode lead, and bottom plates (c1) on an M4 bus above, from the generator's via3 strip at
-# each plate's right edge. Metal 3 stays away from the plates (capm.11), so no via lands
-# under the capacitor.
+# Capacitor units in a row above, each top plate (c0) joined over its whole width to a wide M4
+# bus below them that runs from the triode lead, and each bottom plate (c1) on a wide M4 riser
+# from the generator's via3 strip at the plate's right edge to a bus above. Metal 3 stays away
+# from the plates (capm.11), so no via lands under the capacitor.
 set plate_w [expr {$mim_side + 1.86}]
 set plate_h [expr {$mim_side + 0.4}]
 set pitch [expr {$plate_w + 2.0}]
-set bus_c1 [expr {$by + $plate_h + 1.5}]
+set bus_c1 [expr {$by + $plate_h + 2.0}]
 for {set i 0} {$i < $mim_units} {incr i} {
     set bx [expr {$col_r + 1.5 + $i * $pitch}]
     box [grid $bx]um [grid $by]um [grid $bx]um [grid $by]um
@@ -196,21 +243,18 @@ for {set i 0} {$i < $mim_units} {incr i} {
     select clear
     set cx [expr {$bx + 0.2 + $mim_side / 2.0}]
     set cy [expr {$by + 0.2 + $mim_side / 2.0}]
-    vwire m4 $cx $cy [expr {$bus_c0 - 0.25}] 2.0
+    rect m4 [expr {$cx - $mim_side / 2.0 + 0.4}] [expr {$bus_c0 - 1.0}] [expr {$cx + $mim_side / 2.0 - 0.4}] $cy
     set sx [expr {$bx + $mim_side + 1.6}]
-    vwire m4 $sx [expr {$by + $plate_h - 0.5}] [expr {$bus_c1 + 0.5}] 0.48
+    rect m4 [expr {$sx - 0.24}] [expr {$by + 0.5}] [expr {$sx + 1.2}] [expr {$bus_c1 + 1.0}]
     if {$i == 0} {
         set bus1_x0 [expr {$sx - 0.24}]
     }
 }
-hwire m4 $bus_c0 [expr {$lead_bx - 0.25}] [expr {$cx + 1.0}] 0.5
+rect m4 [expr {$lead_bx - 0.25}] [expr {$bus_c0 - 1.0}] [expr {$cx + $mim_side / 2.0 - 0.4}] [expr {$bus_c0 + 1.0}]
 via2 $lead_bx $lead_by
 vwire m3 $lead_bx [expr {$lead_by - 0.17}] $bus_c0 0.34
 via3 $lead_bx $bus_c0
-vwire m3 $x_c0 [expr {$y_c0 - 0.17}] $bus_c0 0.34
-via2 $x_c0 $y_c0
-via3 $x_c0 $bus_c0
-hwire m4 $bus_c1 $bus1_x0 [expr {$sx + 0.24}] 1.0
+hwire m4 $bus_c1 $bus1_x0 [expr {$sx + 1.2}] 2.0
 label_at m4 [expr {$bus1_x0 + 0.3}] $bus_c1 cap
 
 # lead row channel, reaching back over the trunks
@@ -220,10 +264,21 @@ foreach net {z w vdd vss} {
 }
 channel $mtracks {w lg z shift}
 
+# Cell A's output goes on M5 from its link straight to the triode lead's z plate and stays off
+# the trunk, which carries only the inputs of cells B to the lead.
+set za_x [dict get [dict get $ua links] z]
+set za_y [dict get [dict get $ua stubs] z]
+lassign $lead_z lzx lzy
+via3 $za_x $za_y
+via4 $za_x $za_y
+hwire m5 $za_y [expr {$za_x - 0.8}] [expr {$lzx + 1.0}] 2.0
+vwire m5 $lzx [expr {$za_y - 1.0}] $lzy 2.0
+
 # M4 stubs from each unit's links; trunks only as long as their stubs and tracks need
 set trunk_span {}
 foreach stub $stubs {
     lassign $stub lx y net
+    if {$net eq "z" && $lx == $za_x} continue
     set tx [dict get $trunks $net]
     via3 $lx $y
     via3 $tx $y
@@ -241,9 +296,47 @@ dict for {net x} $trunks {
     dict set trunk_span $net $lo
 }
 
+# Supply rails on M5 over every mirror row's strap, vdd from a spine on the left edge and vss
+# from one on the right. A rail runs as far as the units at its height reach, and cell A's vdd
+# rail stops at the trunks, clear of the capacitor's top plates.
+select top cell
+lassign [box values] ex1 ey1 ex2 ey2
+set edge_l [expr {$ex1 * 0.005}]
+set edge_r [expr {$ex2 * 0.005}]
+set spine_vdd [expr {$edge_l - 2.25}]
+set spine_vss [expr {$edge_r + 2.25}]
+set reach {}
+foreach u [list $ub $ubx $ua $uc $ucx] {
+    lassign [dict get $u rails] yv yn
+    lassign [dict get $u bbox] ux1 uy1 ux2 uy2
+    set right [expr {$ux1 < $trunk_x0 ? $trunk_x0 - 1.0 : $edge_r - 1.1}]
+    set left [expr {$ux1 < $trunk_x0 ? $edge_l + 1.1 : $col_r}]
+    set key "vdd [grid $yv]"
+    dict set reach $key [expr {[dict exists $reach $key] ? max([dict get $reach $key], $right) : $right}]
+    set key "vss [grid $yn]"
+    dict set reach $key [expr {[dict exists $reach $key] ? min([dict get $reach $key], $left) : $left}]
+}
+set ylo 1e9
+set yhi -1e9
+dict for {key end} $reach {
+    lassign $key net y
+    if {$net eq "vdd"} {
+        hwire m5 $y $spine_vdd $end 3.0
+    } else {
+        hwire m5 $y $end $spine_vss 3.0
+    }
+    set ylo [expr {min($ylo, $y)}]
+    set yhi [expr {max($yhi, $y)}]
+}
+vwire m5 $spine_vdd [expr {$ylo - 1.5}] [expr {$yhi + 1.5}] 3.5
+vwire m5 $spine_vss [expr {$ylo - 1.5}] [expr {$yhi + 1.5}] 3.5
+label_at m5 $spine_vdd [expr {$ylo - 1.0}] vdd
+label_at m5 $spine_vss [expr {$ylo - 1.0}] vss
+
 # ports on the trunks' lower ends and the row of the triode lead's tracks; z is labelled but stays inside
 dict for {net x} $trunks {
     set y [expr {[dict get $trunk_span $net] + 0.2}]
+    if {$net in {vdd vss}} continue
     if {$net eq "z"} {
         box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
         label z c m3

@@ -5,8 +5,8 @@ import sys
 
 import klayout.lay as lay
 
-# layers worth seeing at block scale: wells, diffusion, poly, metals 1 to 4, MIM
-SHOWN = {(64, 18), (64, 20), (65, 20), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+# layers worth seeing at block scale: wells, diffusion, poly, metals 1 to 5, MIM
+SHOWN = {(64, 18), (64, 20), (65, 20), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 
 
 def main(source, target):

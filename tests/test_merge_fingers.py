@@ -53,3 +53,25 @@ def test_missing_or_empty_input_fails(tmp_path):
     capacitors = tmp_path / "caps.spice"
     capacitors.write_text(".subckt x a b\nC0 a b 1f\n.ends\n")
     assert run(capacitors).returncode != 0
+
+
+def test_scaled_values_add_up(tmp_path):
+    path = tmp_path / "scaled.spice"
+    path.write_text(".subckt cell a b g vss\n"
+                    "X0 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.5k pd=2k as=0.5 ps=1 w=10 l=0.5\n"
+                    "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=500 pd=1meg as=2 ps=3 w=10 l=0.5\n"
+                    ".ends\n")
+    result = run(path)
+    assert result.returncode == 0
+    merged = params(devices(result.stdout)[0])
+    assert float(merged["ad"]) == pytest.approx(2000, abs=0)
+    assert float(merged["pd"]) == pytest.approx(1.002e6, abs=0)
+    assert float(merged["w"]) == pytest.approx(20, abs=0)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt cell a b g vss\n"
+                    "X0 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.5q as=0.5 w=10 l=0.5\n"
+                    ".ends\n")
+    assert run(path).returncode != 0
