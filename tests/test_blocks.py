@@ -49,13 +49,13 @@ def test_vdga_parameters_recover_a_known_vdga(tmp_path):
     found = blocks.vdga_parameters(tmp_path, 3, KNOWN["c"])
     for k in (1, 2):
         for name in ("gm_a", "c_z", "g_z", "r", "g_w", "c_w", "c_in_p", "c_in_n"):
-            assert found[k][name] == pytest.approx(KNOWN[name], rel=0.01), name
+            assert found[k][name] == pytest.approx(KNOWN[name], rel=0.01, abs=0), name
         # the gm of cell B is read at 100 kHz, where its own delay has not yet set in
-        assert found[k]["gm_b"] == pytest.approx(KNOWN["gm_b"], rel=0.01)
+        assert found[k]["gm_b"] == pytest.approx(KNOWN["gm_b"], rel=0.01, abs=0)
         omega = 2 * math.pi * blocks.REFERENCE_HZ
         for name in ("a", "an", "b"):
             tau = math.tan(KNOWN[f"phase_{name}"]) / omega
-            assert found[k][f"tau_{name}"] == pytest.approx(tau, rel=0.02), name
+            assert found[k][f"tau_{name}"] == pytest.approx(tau, rel=0.02, abs=0), name
 
 
 def test_a_wrong_sign_on_the_n_path_fails(tmp_path):
@@ -67,8 +67,8 @@ def test_a_wrong_sign_on_the_n_path_fails(tmp_path):
 def test_loaded_vdgas_carry_the_filter_inputs_on_w(tmp_path):
     _fixture_tables(tmp_path, "q3")
     v1, v2 = blocks.loaded(blocks.vdga_parameters(tmp_path, 3, KNOWN["c"]))
-    assert v1.c_w == pytest.approx(KNOWN["c_w"] + KNOWN["c_in_p"], rel=0.01)
-    assert v2.c_w == pytest.approx(KNOWN["c_w"] + 2 * KNOWN["c_in_n"], rel=0.01)
+    assert v1.c_w == pytest.approx(KNOWN["c_w"] + KNOWN["c_in_p"], rel=0.01, abs=0)
+    assert v2.c_w == pytest.approx(KNOWN["c_w"] + 2 * KNOWN["c_in_n"], rel=0.01, abs=0)
     assert v1.tau_a > 0 > v1.tau_an
 
 

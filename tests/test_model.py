@@ -4,6 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+import biquads
 from jamb_biquad import MeasurementError, model
 
 C = 4e-12
@@ -90,14 +91,76 @@ def test_integrator_noise_integrates_to_kt_over_c():
     assert terms["cell_a1"].max() == 0
 
 
-def test_lead_noise_is_its_thermal_voltage_through_the_capacitor():
+def _white(frequency, cell_a=0.0, cell_b=0.0, cell_c=0.0, buffer=0.0, buffer_gain=1.0, temperature=300.0):
+    return model.Noise(frequency=frequency, cell_a=np.full_like(frequency, cell_a),
+                       cell_b=np.full_like(frequency, cell_b), cell_c=np.full_like(frequency, cell_c),
+                       buffer=np.full_like(frequency, buffer), buffer_gain=buffer_gain, temperature=temperature)
+
+
+def _shapes(frequency):
+    """|LP|, |BP| with unit peak gain and |HP| of the ideal biquad, 10 MHz and Q = 2."""
+    lp, bp, hp = biquads.responses(frequency, 10e6, 2.0)
+    return np.abs(lp), np.abs(bp) / 2.0, np.abs(hp)
+
+
+def test_cell_currents_reach_the_output_in_the_shape_of_their_node():
+    # z1 acts as in1 (LP), z2 and w1 give BP and w2 gives HP, each in 1 / gmA or r_w = 1 kOhm
+    frequency = np.geomspace(1e5, 1e9, 41)
     v1, v2 = ideal()
-    v1 = replace(v1, r=300.0)
-    frequency = np.geomspace(1e5, 1e8, 50)
-    zero = np.zeros_like(frequency)
-    sources = model.Noise(frequency=frequency, cell_a=zero, cell_b=zero, cell_c=zero, buffer=zero)
+    sources = _white(frequency, cell_a=2e-12, cell_b=3e-12, cell_c=5e-12, buffer=7e-9, buffer_gain=0.8)
     terms = model.output_noise(frequency, v1, v2, sources)
-    assert terms["lead1"].max() > 0 and terms["lead2"].max() == 0
+    lp, bp, hp = _shapes(frequency)
+    expected = {"cell_a1": 2e-12 / GM * lp, "cell_a2": 2e-12 / GM * bp,
+                "cell_b1": 3e-12 * 1e3 * bp, "cell_c1": 5e-12 * 1e3 * bp,
+                "cell_b2": 3e-12 * 1e3 * hp, "cell_c2": 5e-12 * 1e3 * hp,
+                "lead1": 0 * lp, "lead2": 0 * lp}
+    for name, shape in expected.items():
+        assert terms[name] == pytest.approx(0.8 * shape, rel=1e-6, abs=0), name
+    assert terms["buffer"] == pytest.approx(np.full_like(frequency, 7e-9), rel=1e-9, abs=0)
+
+
+def test_white_current_at_w1_integrates_to_r_w_over_the_bandpass_bandwidth():
+    # a unit-peak BP passes pi / 2 f0 / Q of white power
+    frequency = np.geomspace(1e3, 1e11, 4000)
+    terms = model.output_noise(frequency, *ideal(), _white(frequency, cell_c=5e-12))
+    expected = 5e-12 * 1e3 * math.sqrt(math.pi / 2 * 10e6 / 2.0)
+    assert model.noise_rms(frequency, {"cell_c1": terms["cell_c1"]}, 1e3, 1e11) == pytest.approx(expected, rel=0.01)
+
+
+def test_lead_noise_integrates_to_4ktr_through_the_in2_and_in3_paths():
+    # the lead in series with C1 is a source at in2 (BP, peak beta1 = 2), with C2 one at in3 (HP, beta2 = 0.5)
+    temperature, ohm = 300.0, 1.0
+    density = math.sqrt(4 * model.BOLTZMANN * temperature * ohm)
+    frequency = np.geomspace(1e3, 1e11, 4000)
+    v1, v2 = (replace(v, r=ohm) for v in ideal())
+    terms = model.output_noise(frequency, v1, v2, _white(frequency, temperature=temperature))
+    lead1 = model.noise_rms(frequency, {"lead1": terms["lead1"]}, 1e3, 1e11)
+    assert lead1 == pytest.approx(density * 2.0 * math.sqrt(math.pi / 2 * 10e6 / 2.0), rel=0.01)
+    _, _, hp = _shapes(frequency)
+    far = frequency > 1e8
+    assert terms["lead2"][far] == pytest.approx(density * 0.5 * hp[far], rel=0.01, abs=0)
+
+
+def test_independent_terms_add_in_power():
+    frequency = np.geomspace(1e5, 1e8, 31)
+    one = np.full_like(frequency, 3e-9)
+    single = model.noise_rms(frequency, {"a": one})
+    assert single == pytest.approx(3e-9 * math.sqrt(1e8 - 1e5), rel=1e-3)
+    assert model.noise_rms(frequency, {"a": one, "b": one}) == pytest.approx(math.sqrt(2) * single, rel=1e-6)
+    assert model.noise_rms(frequency, {"a": one, "b": 4 / 3 * one}) == pytest.approx(5 / 3 * single, rel=1e-6)
+
+
+def test_a_current_at_w_is_a_current_at_z_times_yz_over_gmb():
+    # cell B carries z to w as a current gmB z, so the two injections agree on a lossy, lagging VDGA
+    frequency = np.geomspace(1e5, 1e9, 41)
+    v1, v2 = ideal()
+    v1 = replace(v1, c_z=0.44e-12, g_z=1e-6, r=350.0, c_w=0.8e-12)
+    v2 = replace(v2, c_z=0.44e-12, g_z=1e-6, r=350.0, c_w=1.0e-12)
+    terms = model.output_noise(frequency, v1, v2, _white(frequency, cell_a=1.0, cell_c=1.0))
+    s = 2j * math.pi * frequency
+    for k, v in (("1", v1), ("2", v2)):
+        y_z = v.g_z + s * v.c_z + s * v.c / (1 + s * v.c * v.r)
+        assert terms[f"cell_c{k}"] == pytest.approx(terms[f"cell_a{k}"] * np.abs(y_z) / v.gm_b, rel=1e-6, abs=0)
 
 
 def test_a_low_q_pair_is_read_from_its_two_real_poles():
