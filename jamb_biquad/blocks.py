@@ -22,6 +22,7 @@ from . import MeasurementError, model, noise, response, spicelog, tables
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 REFERENCE_HZ = 1e7
+Z_NODES = {1: "xv1.xvdga.z", 2: "xv2.xvdga.z"}
 CONTROL_HEAD = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 
 
@@ -81,6 +82,31 @@ def _at(frequency, values, where):
     return values[index]
 
 
+def dc_lines(name, nodes):
+    """Control lines that write each node's operating point against vcm, in mV, as 'node = value'."""
+    lines = []
+    for k, (label, vector) in enumerate(nodes.items()):
+        lines += [f"let level = 1000 * ({vector} - v(vcm))", f"echo \"{label} = $&level\" {'>' if k == 0 else '>>'} {name}"]
+    return lines
+
+
+def dc_levels(folder, name):
+    """{node: mV from vcm} of a file written by dc_lines."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    levels = {}
+    for line in path.read_text().splitlines():
+        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            levels[found.group(1)] = float(found.group(2))
+        except (AttributeError, ValueError):
+            raise MeasurementError(f"{path}: '{line}' is not 'node = value'") from None
+    if not levels or not all(math.isfinite(value) for value in levels.values()):
+        raise MeasurementError(f"{path} holds no finite levels")
+    return levels
+
+
 # block simulations
 
 def run_cells(folder, environment, f0_codes, q_codes, with_noise):
@@ -110,10 +136,12 @@ def _tag(q_code, f0_code):
 def run_vdga(folder, environment, q_code, f0_code=None):
     f0_code = codes()["f0_10mhz"] if f0_code is None else f0_code
     tag = _tag(q_code, f0_code)
-    lines = ["save v(xv1.z) v(w1) v(xv2.z) v(w2) i(vp1) i(vn1) i(vp2) i(vn2)",
-             f"alterparam f0_code = {f0_code}", f"alterparam q_code = {q_code}", "reset"]
-    runs = (("iz1", "v(xv1.z) v(w1)"), ("iw1", "v(w1)"), ("vp1", "v(xv1.z) i(vp1)"), ("vn1", "v(xv1.z) i(vn1)"),
-            ("iz2", "v(xv2.z) v(w2)"), ("iw2", "v(w2)"), ("vp2", "v(xv2.z) i(vp2)"), ("vn2", "v(xv2.z) i(vn2)"))
+    z1, z2 = (f"v({Z_NODES[k]})" for k in (1, 2))
+    lines = [f"save {z1} v(w1) {z2} v(w2) v(vcm) i(vp1) i(vn1) i(vp2) i(vn2)",
+             f"alterparam f0_code = {f0_code}", f"alterparam q_code = {q_code}", "reset", "op"]
+    lines += dc_lines(f"dc_{tag}.txt", {"z1": z1, "z2": z2, "w1": "v(w1)", "w2": "v(w2)"})
+    runs = (("iz1", f"{z1} v(w1)"), ("iw1", "v(w1)"), ("vp1", f"{z1} i(vp1)"), ("vn1", f"{z1} i(vn1)"),
+            ("iz2", f"{z2} v(w2)"), ("iw2", "v(w2)"), ("vp2", f"{z2} i(vp2)"), ("vn2", f"{z2} i(vn2)"))
     previous = None
     for source, vectors in runs:
         if previous:
@@ -153,7 +181,8 @@ def run_capacitor(folder, environment):
 
 def run_filter(folder, environment):
     named = codes()
-    lines = ["save v(out)"]
+    nodes = {"z1": "v(xdut.xv1.z)", "z2": "v(xdut.xv2.z)", "w1": "v(xdut.w1)", "w2": "v(xdut.w2)"}
+    lines = [f"save v(out) v(vcm) {' '.join(nodes.values())}", "op"] + dc_lines("dc_filter.txt", nodes)
     for q in (named["q1"], named["q2"]):
         lines += [f"alterparam q_code = {q}", "reset", "ac dec 100 1meg 100meg", f"wrdata filter_bp_q{q}.txt v(out)"]
     lines += [f"alterparam q_code = {named['q1']}", "alterparam drive1 = 1", "alterparam drive2 = 0", "reset",
@@ -182,32 +211,37 @@ def cell_gms(folder, f0_codes, q_codes):
     return gm, phase
 
 
-def vdga_parameters(folder, q_code, capacitor, f0_code=None, reference_hz=REFERENCE_HZ):
+def vdga_parameters(folder, q_code, capacitor, f0_code=None, reference_hz=REFERENCE_HZ, lead_ohm=None):
     """Model parameters of both VDGAs at one code, from the injections into the drawn VDGAs; the
-    phases and the reactive parts are read at reference_hz, near the code's f0."""
+    phases and the reactive parts are read at reference_hz, near the code's f0. The triode lead's
+    R is fitted from Yz unless lead_ohm gives it."""
     f0_code = codes()["f0_10mhz"] if f0_code is None else f0_code
     tag, omega = _tag(q_code, f0_code), 2 * math.pi * reference_hz
     result = {}
     for k in (1, 2):
+        z = f"v({Z_NODES[k]})"
         frequency, columns = _table(folder, f"iz{k}_{tag}.txt")
-        vz, vw = tables.column(columns, f"v(xv{k}.z)"), tables.column(columns, f"v(w{k})")
+        vz, vw = tables.column(columns, z), tables.column(columns, f"v(w{k})")
         y_z, beta = 1 / vz, vw / vz
         _, columns = _table(folder, f"iw{k}_{tag}.txt")
         y_w = 1 / tables.column(columns, f"v(w{k})")
         _, columns = _table(folder, f"vp{k}_{tag}.txt")
-        gm_a = tables.column(columns, f"v(xv{k}.z)") * y_z
+        gm_a = tables.column(columns, z) * y_z
         c_p = -np.imag(tables.column(columns, f"i(vp{k})")) / (2 * math.pi * frequency)
         _, columns = _table(folder, f"vn{k}_{tag}.txt")
-        gm_an = -tables.column(columns, f"v(xv{k}.z)") * y_z
+        gm_an = -tables.column(columns, z) * y_z
         c_n = -np.imag(tables.column(columns, f"i(vn{k})")) / (2 * math.pi * frequency)
 
         low, high = (lambda values: _at(frequency, values, 1e5)), (lambda values: _at(frequency, values, reference_hz))
         g_z = float(np.real(low(y_z)))
         # Re Yz - g_z = w^2 C^2 R / (1 + (w C R)^2) at the reference, solved for the smaller R
         excess = float(np.real(high(y_z))) - g_z
-        r = 0.0
-        for _ in range(20):
-            r = excess / (omega * capacitor) ** 2 * (1 + (omega * capacitor * r) ** 2)
+        if lead_ohm is None:
+            r = 0.0
+            for _ in range(20):
+                r = excess / (omega * capacitor) ** 2 * (1 + (omega * capacitor * r) ** 2)
+        else:
+            r = float(lead_ohm)
         cap_branch = omega * capacitor / (1 + (omega * capacitor * r) ** 2)
         c_z = (float(np.imag(high(y_z))) - cap_branch) / omega
         g_w = float(np.real(low(y_w)))
@@ -275,6 +309,9 @@ def model_figures(folder, environment):
                     f"q_error_{label}_pct": 100 * (quality / q_transistors - 1),
                     f"rightmost_pole_{label}_per_us": rightmost * 1e-6}
         if label == "q1":
+            fixture, filter_levels = dc_levels(folder, f"dc_{_tag(q, named['f0_10mhz'])}.txt"), dc_levels(folder, "dc_filter.txt")
+            figures |= {f"{node}_mv": fixture[node] for node in ("z1", "z2")}
+            figures |= {f"{node}_filter_mv": filter_levels[node] for node in ("z1", "z2")}
             figures |= {"gm_a1_ms": v1.gm_a * 1e3, "c_z1_ff": v1.c_z * 1e15, "c_w1_ff": v1.c_w * 1e15,
                         "c_w2_ff": v2.c_w * 1e15, "r_z1_kohm": 1e-3 / v1.g_z, "r_w1_kohm": 1e-3 / v1.g_w,
                         "r_lead1_ohm": v1.r, "phase_a1_deg": math.degrees(math.atan(2 * math.pi * REFERENCE_HZ * v1.tau_a)),
@@ -303,6 +340,7 @@ def parameter_record(folder, environment):
     for q in (named["q1"], named["q2"]):
         run_vdga(folder, environment, q)
         record["vdga"][str(q)] = vdga_parameters(folder, q, capacitor)
+        record.setdefault("dc_mv", {})[str(q)] = dc_levels(folder, f"dc_{_tag(q, named['f0_10mhz'])}.txt")
     (Path(folder) / "parameters.json").write_text(json.dumps(record, indent=1))
     return {"gm_a1_code15_ms": gm["a1"][15] * 1e3, "gm_h1_q7_ms": gm["h1"][7] * 1e3}
 

@@ -35,13 +35,13 @@ def _fixture_tables(folder, tag, swap_n_sign=False):
 
     beta = p["gm_b"] * path(p["phase_b"]) / y_w
     for k in (1, 2):
-        _write(folder / f"iz{k}_{tag}.txt", frequency, {f"v(xv{k}.z)": 1 / y_z, f"v(w{k})": beta / y_z})
+        _write(folder / f"iz{k}_{tag}.txt", frequency, {f"v({blocks.Z_NODES[k]})": 1 / y_z, f"v(w{k})": beta / y_z})
         _write(folder / f"iw{k}_{tag}.txt", frequency, {f"v(w{k})": 1 / y_w})
         _write(folder / f"vp{k}_{tag}.txt", frequency,
-               {f"v(xv{k}.z)": p["gm_a"] * path(p["phase_a"]) / y_z, f"i(vp{k})": -s * p["c_in_p"]})
+               {f"v({blocks.Z_NODES[k]})": p["gm_a"] * path(p["phase_a"]) / y_z, f"i(vp{k})": -s * p["c_in_p"]})
         sign = 1 if swap_n_sign else -1
         _write(folder / f"vn{k}_{tag}.txt", frequency,
-               {f"v(xv{k}.z)": sign * p["gm_a"] * path(p["phase_an"]) / y_z, f"i(vn{k})": -s * p["c_in_n"]})
+               {f"v({blocks.Z_NODES[k]})": sign * p["gm_a"] * path(p["phase_an"]) / y_z, f"i(vn{k})": -s * p["c_in_n"]})
 
 
 def test_vdga_parameters_recover_a_known_vdga(tmp_path):
@@ -56,6 +56,15 @@ def test_vdga_parameters_recover_a_known_vdga(tmp_path):
         for name in ("a", "an", "b"):
             tau = math.tan(KNOWN[f"phase_{name}"]) / omega
             assert found[k][f"tau_{name}"] == pytest.approx(tau, rel=0.02, abs=0), name
+
+
+def test_a_given_lead_resistance_replaces_the_fitted_one(tmp_path):
+    _fixture_tables(tmp_path, "q3")
+    found = blocks.vdga_parameters(tmp_path, 3, KNOWN["c"], lead_ohm=KNOWN["r"])
+    assert found[1]["r"] == KNOWN["r"]
+    assert found[1]["c_z"] == pytest.approx(KNOWN["c_z"], rel=0.01, abs=0)
+    found = blocks.vdga_parameters(tmp_path, 3, KNOWN["c"], lead_ohm=2 * KNOWN["r"])
+    assert found[2]["r"] == 2 * KNOWN["r"]
 
 
 def test_a_wrong_sign_on_the_n_path_fails(tmp_path):
@@ -81,7 +90,7 @@ def test_missing_table_fails(tmp_path):
 
 def test_garbled_table_fails(tmp_path):
     _fixture_tables(tmp_path, "q3")
-    (tmp_path / "vp1_q3.txt").write_text("frequency v(xv1.z) v(xv1.z)\n1e5 nonsense 0\n")
+    (tmp_path / "vp1_q3.txt").write_text(f"frequency v({blocks.Z_NODES[1]}) v({blocks.Z_NODES[1]})\n1e5 nonsense 0\n")
     with pytest.raises(MeasurementError):
         blocks.vdga_parameters(tmp_path, 3, KNOWN["c"])
 
@@ -108,3 +117,20 @@ def test_the_bench_fails_without_its_environment(monkeypatch, capsys):
     assert blocks.main(["model"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
     assert blocks.main(["nothing"]) == 2
+
+
+def test_dc_levels_read_what_the_control_lines_write(tmp_path):
+    lines = blocks.dc_lines("dc.txt", {"z1": "v(xv1.xvdga.z)", "w2": "v(w2)"})
+    assert lines == ["let level = 1000 * (v(xv1.xvdga.z) - v(vcm))", 'echo "z1 = $&level" > dc.txt',
+                     "let level = 1000 * (v(w2) - v(vcm))", 'echo "w2 = $&level" >> dc.txt']
+    (tmp_path / "dc.txt").write_text("z1 = -4.125\nw2 = 1.5\n")
+    assert blocks.dc_levels(tmp_path, "dc.txt") == {"z1": -4.125, "w2": 1.5}
+
+
+def test_missing_or_garbled_dc_levels_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        blocks.dc_levels(tmp_path, "dc.txt")
+    for text in ("z1 = \n", "z1 = nan\n", "", "z1 -4.1\n"):
+        (tmp_path / "dc.txt").write_text(text)
+        with pytest.raises(MeasurementError):
+            blocks.dc_levels(tmp_path, "dc.txt")
