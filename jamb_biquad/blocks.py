@@ -309,9 +309,9 @@ def model_figures(folder, environment):
                     f"q_error_{label}_pct": 100 * (quality / q_transistors - 1),
                     f"rightmost_pole_{label}_per_us": rightmost * 1e-6}
         if label == "q1":
-            fixture, filter_levels = dc_levels(folder, f"dc_{_tag(q, named['f0_10mhz'])}.txt"), dc_levels(folder, "dc_filter.txt")
+            fixture, whole = dc_levels(folder, f"dc_{_tag(q, named['f0_10mhz'])}.txt"), dc_levels(folder, "dc_filter.txt")
             figures |= {f"{node}_mv": fixture[node] for node in ("z1", "z2")}
-            figures |= {f"{node}_filter_mv": filter_levels[node] for node in ("z1", "z2")}
+            figures |= {f"{node}_filter_mv": whole[node] for node in ("z1", "z2")}
             figures |= {"gm_a1_ms": v1.gm_a * 1e3, "c_z1_ff": v1.c_z * 1e15, "c_w1_ff": v1.c_w * 1e15,
                         "c_w2_ff": v2.c_w * 1e15, "r_z1_kohm": 1e-3 / v1.g_z, "r_w1_kohm": 1e-3 / v1.g_w,
                         "r_lead1_ohm": v1.r, "phase_a1_deg": math.degrees(math.atan(2 * math.pi * REFERENCE_HZ * v1.tau_a)),
@@ -336,11 +336,11 @@ def parameter_record(folder, environment):
     gm, phase = cell_gms(folder, range(16), range(8))
     record = {"corner": environment.get("SIGNOFF_CORNER"), "seed": environment.get("SIGNOFF_SEED"),
               "capacitor": capacitor, "cells": {cell: {str(k): v for k, v in values.items()} for cell, values in gm.items()},
-              "vdga": {}}
+              "vdga": {}, "dc_mv": {}}
     for q in (named["q1"], named["q2"]):
         run_vdga(folder, environment, q)
         record["vdga"][str(q)] = vdga_parameters(folder, q, capacitor)
-        record.setdefault("dc_mv", {})[str(q)] = dc_levels(folder, f"dc_{_tag(q, named['f0_10mhz'])}.txt")
+        record["dc_mv"][str(q)] = dc_levels(folder, f"dc_{_tag(q, named['f0_10mhz'])}.txt")
     (Path(folder) / "parameters.json").write_text(json.dumps(record, indent=1))
     return {"gm_a1_code15_ms": gm["a1"][15] * 1e3, "gm_h1_q7_ms": gm["h1"][7] * 1e3}
 

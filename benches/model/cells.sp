@@ -6,6 +6,8 @@ model cells: every Arbel-Goldminz cell of the filter and the buffer on the bank'
 .include @ROOT@/benches/model/bias.inc
 .param f0_code = {f0_10mhz} q_code = {q1}
 
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=122 L=122
+
 * inputs at vcm with a differential drive, each output held at vcm and sensed
 vdp dp vcm dc 0 ac 0.5
 vdn dn vcm dc 0 ac 0.5 180

@@ -25,13 +25,15 @@ vn2 an2 vcm dc 0 ac 0
 xv1 vcm ap1 w2 an1 0 w1 wf1 vcm glead gp gn iba1 ih1 ihx1 il1 ilx1 vdd 0 model_vdga
 xv2 w1 ap2 w2 an2 0 w2 wf2 vcm glead gp gn iba2 il2 ilx2 ih2 ihx2 vdd 0 model_vdga
 
-* links, buffer and wire loads of the filter's top level
+* links, buffer, vcm's decoupling and wire loads of the filter's top level, in the filter's
+* order, so that a mismatch sample draws the same devices as the filter's sample of that seed
 rlink1 w1 wf1 sky130_fd_pr__res_generic_m1 w=1 l=1
 rlink2 w2 wf2 sky130_fd_pr__res_generic_m1 w=1 l=1
 xbuffer w2 out ibuf vdd 0 sf_buffer
-cadc out 0 1p
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=122 L=122
 cwire_w1 w1 0 20f
 cwire_w2 w2 0 30f
+cadc out 0 1p
 
 * injection points, 1 A each when switched on
 iz1 0 xv1.xvdga.z dc 0 ac 0
