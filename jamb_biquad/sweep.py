@@ -27,18 +27,26 @@ Q_CODES = range(8)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def _sample_number(path):
-    return int(path.parent.name.rsplit("_", 1)[1])
+def _samples(folder, corner, name):
+    """{sample number: path} of the files of that name in the bench folder's runs of one corner."""
+    return dict(sorted((int(path.parent.name.rsplit("_", 1)[1]), path)
+                       for path in Path(folder).glob(f"{corner}_sample_*/{name}")))
+
+
+def numbered_records(out, corner):
+    """{sample number: parameter record} over the samples of one corner."""
+    return {number: json.loads(path.read_text())
+            for number, path in _samples(Path(out) / "spec" / "model_parameters", corner, "parameters.json").items()}
 
 
 def records(out, corner):
     """The parameter records of one corner: one without mismatch, or one for each sample."""
     base = Path(out) / "spec" / "model_parameters"
-    samples = base.glob(f"{corner}_sample_*/parameters.json")
-    found = sorted(base.glob(f"{corner}/parameters.json")) + sorted(samples, key=_sample_number)
+    found = [json.loads(path.read_text()) for path in sorted(base.glob(f"{corner}/parameters.json"))]
+    found += list(numbered_records(out, corner).values())
     if not found:
         raise MeasurementError(f"{base} holds no parameters.json at {corner}")
-    return [json.loads(path.read_text()) for path in found]
+    return found
 
 
 def _flatten(record, prefix=()):
@@ -169,9 +177,9 @@ def transistor_q(out, corner, named):
 
 
 def transistor_samples(out, corner):
-    """Q of the q2 bench at the 10 MHz code over its samples, or an empty list where q2 was not run."""
-    found = sorted((Path(out) / "spec" / "q2").glob(f"{corner}_sample_*/run.log"), key=_sample_number)
-    return [response.bandpass(*runs.ac(path.parent / "bp.txt"))[1] for path in found]
+    """{sample number: Q} of the q2 bench at the 10 MHz code, empty where q2 was not run."""
+    return {number: response.bandpass(*runs.ac(path.parent / "bp.txt"))[1]
+            for number, path in _samples(Path(out) / "spec" / "q2", corner, "run.log").items()}
 
 
 def corner_summary(nominal_out, mismatch_out, corner, named):
@@ -195,9 +203,13 @@ def corner_summary(nominal_out, mismatch_out, corner, named):
     moved = q2_draws - q2_draws.mean(axis=0) + transistors_q2
     moved_low, moved_high = yield_interval(moved, factors)
 
-    # each sample with its own parameters, beside the transistors' own samples where q2 ran
-    per_sample = [model.dominant(*vdgas(record, f3, q2, named))[1] for record in samples]
+    # each sample with its own parameters, beside the transistors' samples of the same seeds where q2 ran
+    per_sample = {number: model.dominant(*vdgas(record, f3, q2, named))[1]
+                  for number, record in numbered_records(mismatch_out, corner).items()}
     transistors = transistor_samples(mismatch_out, corner)
+    pairs = sorted(set(per_sample) & set(transistors))
+    difference = [per_sample[number] - transistors[number] for number in pairs]
+    per_sample, transistors = list(per_sample.values()), list(transistors.values())
     return {
         "corner": corner, "samples": len(samples), "draws": DRAWS, "seed": SEED,
         "f0_mhz": (f0.mean(axis=0) / 1e6).tolist(), "f0_sigma_pct": (100 * f0.std(axis=0) / f0.mean(axis=0)).tolist(),
@@ -216,6 +228,8 @@ def corner_summary(nominal_out, mismatch_out, corner, named):
         "transistor_samples": len(transistors),
         "transistor_q2_mean": float(np.mean(transistors)) if transistors else None,
         "transistor_q2_sigma": float(np.std(transistors, ddof=1)) if len(transistors) > 1 else None,
+        "pairs": len(pairs), "difference_mean": float(np.mean(difference)) if pairs else None,
+        "difference_sigma": float(np.std(difference, ddof=1)) if len(pairs) > 1 else None,
     }
 
 
@@ -256,6 +270,9 @@ def table(summaries, named, command):
         else:
             lines.append(f"transistors (q2, {summary['transistor_samples']} samples): mean "
                          f"{summary['transistor_q2_mean']:.3f}, sigma {summary['transistor_q2_sigma']:.4f}")
+        if summary["difference_sigma"] is not None:
+            lines.append(f"model less transistors over the {summary['pairs']} samples of the same seeds: "
+                         f"mean {summary['difference_mean']:+.4f}, sigma {summary['difference_sigma']:.4f}")
         lines.append("")
     return "\n".join(lines) + "\n"
 

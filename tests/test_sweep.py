@@ -217,6 +217,10 @@ def test_corner_summary_reads_each_sample_and_moves_the_mean_to_the_transistors(
     assert summary["per_sample_q2_mean"] == pytest.approx(np.mean(model_q), rel=1e-6)
     assert summary["per_sample_q2_sigma"] == pytest.approx(np.std(model_q, ddof=1), rel=1e-4)
     assert summary["transistor_q2_sigma"] == pytest.approx(np.std(transistors_q, ddof=1), rel=0.02)
+    difference = np.subtract(model_q, transistors_q)
+    assert summary["pairs"] == 4
+    assert summary["difference_mean"] == pytest.approx(np.mean(difference), abs=2e-3)
+    assert summary["difference_sigma"] == pytest.approx(np.std(difference, ddof=1), rel=0.05)
     # every draw lies near 2.5, far above the window, and near 2.0 once moved
     assert summary["outside"][3] == 6 and summary["yield_pct"][3] == 0.0
     assert summary["yield_high_pct"][3] == 0.0
@@ -239,3 +243,15 @@ def test_a_q2_sample_without_its_table_fails(tmp_path, monkeypatch):
     (mismatch / "spec" / "q2" / "tt_sample_2" / "bp.txt").unlink()
     with pytest.raises(MeasurementError):
         sweep.corner_summary(nominal, mismatch, "tt", NAMED)
+
+
+def test_samples_pair_by_their_number_not_their_order(tmp_path, monkeypatch):
+    # twelve samples sort 1, 2, ..., 10, 11, 12 by number, where the folder names sort 1, 10, 11, 12, 2
+    monkeypatch.setattr(sweep, "DRAWS", 3)
+    model_q = [2.0 + 0.01 * k for k in range(12)]
+    nominal, mismatch = _runs(tmp_path, model_q, [q - 0.05 for q in model_q], 2.0)
+    (mismatch / "spec" / "q2" / "tt_sample_5" / "run.log").unlink()
+    summary = sweep.corner_summary(nominal, mismatch, "tt", dict(NAMED, source_ohm=0.0))
+    assert summary["pairs"] == 11 and summary["transistor_samples"] == 11
+    assert summary["difference_mean"] == pytest.approx(0.05, abs=2e-3)
+    assert summary["difference_sigma"] < 2e-3
