@@ -134,3 +134,29 @@ def test_missing_or_garbled_dc_levels_fail(tmp_path):
         (tmp_path / "dc.txt").write_text(text)
         with pytest.raises(MeasurementError):
             blocks.dc_levels(tmp_path, "dc.txt")
+
+
+def _instances(text):
+    """Element names in netlist order, outside subcircuit definitions."""
+    names, depth = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        card = words[0].lower()
+        depth += card == ".subckt"
+        depth -= card == ".ends"
+        if depth == 0 and not card.startswith("."):
+            names.append(card)
+    return names
+
+
+def test_the_vdga_fixture_places_the_filters_devices_in_the_filters_order():
+    # the same order makes a mismatch sample of the fixture draw the filter's devices of that seed
+    root = Path(blocks.ROOT)
+    filter_text = (root / "cells" / "biquad.spice").read_text()
+    body = filter_text[filter_text.lower().index(".subckt biquad"):]
+    filter_names = _instances(body.split("\n", 1)[1].split(".ends")[0])
+    fixture_names = _instances((blocks.DECKS / "bias.inc").read_text() + (blocks.DECKS / "vdga.sp").read_text())
+    assert {"xbank", "xclamp_bias", "xlead_bias", "xv1", "xv2", "xbuffer", "xcvcm"} <= set(fixture_names)
+    assert [name for name in fixture_names if name in filter_names] == filter_names
