@@ -50,7 +50,19 @@ def deck(name, control, environment):
     for mark, value in (("@HEADER@", environment["SIGNOFF_HEADER"]),
                         ("@NETLIST@", environment["SIGNOFF_NETLIST"]), ("@ROOT@", str(ROOT))):
         text = text.replace(mark, value)
+    if "LEAD_TRIM" in environment:
+        text += f"\n.param lead_trim = {environment['LEAD_TRIM']}\n"
     return text + "\n" + CONTROL_HEAD + control + ".endc\n.end\n"
+
+
+def with_trim(folder, environment):
+    """The environment with the lead trim that the q2 bench's search finds at 27 C and 3.3 V."""
+    from . import trim
+
+    floor = Path(folder) / "floor_header.spice"
+    floor.write_text(trim.floor_header(Path(environment["SIGNOFF_HEADER"]).read_text()))
+    _, code = trim.search(folder, floor, Path(environment["SIGNOFF_NETLIST"]))
+    return {**environment, "LEAD_TRIM": str(code)}, code
 
 
 def simulate(folder, name, text):
@@ -292,10 +304,11 @@ def noise_sources(folder, temperature):
 
 def model_figures(folder, environment):
     named = codes()
+    environment, trim_code = with_trim(folder, environment)
     run_cells(folder, environment, [], [], with_noise=True)
     capacitor = run_capacitor(folder, environment)
     run_filter(folder, environment)
-    figures = {"c_pf": capacitor * 1e12}
+    figures = {"c_pf": capacitor * 1e12, "trim_code": trim_code}
     for label, q in (("q1", named["q1"]), ("q2", named["q2"])):
         run_vdga(folder, environment, q)
         v1, v2 = loaded(vdga_parameters(folder, q, capacitor))
@@ -331,10 +344,11 @@ def model_figures(folder, environment):
 def parameter_record(folder, environment):
     """Every block parameter that the code sweep needs, written to parameters.json."""
     named = codes()
+    environment, trim_code = with_trim(folder, environment)
     run_cells(folder, environment, range(16), range(8), with_noise=False)
     capacitor = run_capacitor(folder, environment)
     gm, phase = cell_gms(folder, range(16), range(8))
-    record = {"corner": environment.get("SIGNOFF_CORNER"), "seed": environment.get("SIGNOFF_SEED"),
+    record = {"corner": environment.get("SIGNOFF_CORNER"), "seed": environment.get("SIGNOFF_SEED"), "trim_code": trim_code,
               "capacitor": capacitor, "cells": {cell: {str(k): v for k, v in values.items()} for cell, values in gm.items()},
               "vdga": {}, "dc_mv": {}}
     for q in (named["q1"], named["q2"]):

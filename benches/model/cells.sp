@@ -4,6 +4,7 @@ model cells: every Arbel-Goldminz cell of the filter and the buffer on the bank'
 .include @ROOT@/benches/codes.inc
 .include @ROOT@/benches/supply.inc
 .include @ROOT@/benches/model/bias.inc
+rlink3 gls glsr sky130_fd_pr__res_generic_m1 w=1 l=1
 .param f0_code = {f0_10mhz} q_code = {q1}
 
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=122 L=122
