@@ -114,7 +114,7 @@ plots: all layout-plot
 SWEEP_RUNS := build/sweep
 sweep: all
 	signoff sim runs/sweep.toml model_parameters q2_codes --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(SWEEP_RUNS)/nominal
-	signoff sim runs/sweep.toml model_parameters --corner tt,ss_cold,ff_hot --samples 30 -j 6 --out $(SWEEP_RUNS)/mismatch
+	signoff sim runs/sweep.toml model_parameters q2 --corner tt,ss_cold,ff_hot --samples 30 -j 6 --out $(SWEEP_RUNS)/mismatch
 	@mkdir -p runs/sweep
 	$(PYTHON) -m jamb_biquad.sweep $(SWEEP_RUNS)/nominal $(SWEEP_RUNS)/mismatch runs/sweep/results.txt runs/sweep/summary.json
 	$(PYTHON) -m pip install -q matplotlib

@@ -177,9 +177,9 @@ def transistor_q(out, corner, named):
 
 
 def transistor_samples(out, corner):
-    """{sample number: Q} of the q2 bench at the 10 MHz code, empty where q2 was not run."""
-    return {number: response.bandpass(*runs.ac(path.parent / "bp.txt"))[1]
-            for number, path in _samples(Path(out) / "spec" / "q2", corner, "run.log").items()}
+    """{sample number: Q} of the q2 bench at the 10 MHz code with in1 at vcm, empty where q2 was not run."""
+    return {number: response.bandpass(*runs.ac(path.parent / "q10_0.txt"))[1]
+            for number, path in _samples(Path(out) / "spec" / "q2", corner, "command.log").items()}
 
 
 def corner_summary(nominal_out, mismatch_out, corner, named):

@@ -203,8 +203,8 @@ def _runs(tmp_path, model_q, transistors_q, transistors_nominal):
         (folder / "parameters.json").write_text(json.dumps(_ideal(quality)))
         folder = mismatch / "spec" / "q2" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text("")
-        biquads.write_table(folder / "bp.txt", frequency, {"v(out)": biquads.responses(frequency, 1e7, measured)[1]})
+        (folder / "command.log").write_text("")
+        biquads.write_table(folder / "q10_0.txt", frequency, {"v(out)": biquads.responses(frequency, 1e7, measured)[1]})
     return nominal, mismatch
 
 
@@ -231,7 +231,7 @@ def test_corner_summary_without_q2_samples_says_so(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "DRAWS", 3)
     nominal, mismatch = _runs(tmp_path, [2.0, 2.1, 1.9], [2.0, 2.0, 2.0], 2.0)
     for folder in (mismatch / "spec" / "q2").iterdir():
-        (folder / "run.log").unlink()
+        (folder / "command.log").unlink()
     summary = sweep.corner_summary(nominal, mismatch, "tt", dict(NAMED, source_ohm=0.0))
     assert summary["transistor_samples"] == 0 and summary["transistor_q2_sigma"] is None
     assert "q2 was not run over the samples" in sweep.table([summary], NAMED, "test")
@@ -240,7 +240,7 @@ def test_corner_summary_without_q2_samples_says_so(tmp_path, monkeypatch):
 def test_a_q2_sample_without_its_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "DRAWS", 3)
     nominal, mismatch = _runs(tmp_path, [2.0, 2.1, 1.9], [2.0, 2.0, 2.0], 2.0)
-    (mismatch / "spec" / "q2" / "tt_sample_2" / "bp.txt").unlink()
+    (mismatch / "spec" / "q2" / "tt_sample_2" / "q10_0.txt").unlink()
     with pytest.raises(MeasurementError):
         sweep.corner_summary(nominal, mismatch, "tt", NAMED)
 
@@ -250,7 +250,7 @@ def test_samples_pair_by_their_number_not_their_order(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "DRAWS", 3)
     model_q = [2.0 + 0.01 * k for k in range(12)]
     nominal, mismatch = _runs(tmp_path, model_q, [q - 0.05 for q in model_q], 2.0)
-    (mismatch / "spec" / "q2" / "tt_sample_5" / "run.log").unlink()
+    (mismatch / "spec" / "q2" / "tt_sample_5" / "command.log").unlink()
     summary = sweep.corner_summary(nominal, mismatch, "tt", dict(NAMED, source_ohm=0.0))
     assert summary["pairs"] == 11 and summary["transistor_samples"] == 11
     assert summary["difference_mean"] == pytest.approx(0.05, abs=2e-3)
