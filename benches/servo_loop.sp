@@ -1,4 +1,4 @@
-servo_loop: phase margin of the lead servo's loop, probed in place with both leads' sinks on its line, top f0 and Q = 2 codes
+servo_loop: phase margin of the servo's loop, probed in place with both leads' sinks on its line, top f0 and Q = 2 codes
 .include benches/fixture.inc
 .include benches/supply.inc
 .param f0_code = {f0_top} q_code = {q2}

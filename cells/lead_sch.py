@@ -29,7 +29,7 @@ LEAD = [
      'the lags of the two paths cancel in the top plate\'s conductance up to 12 MHz'),
 ]
 LEAD_CAPS = [
-    ('C1', 'top', 'vss', '50f', 'n-well of the lead, about 400 um2'),
+    ('C1', 'top', 'vss', '50f', 'n-well of the triode lead, about 400 um2'),
     ('C2', 'shift', 'vdd', '20f', 'isolated p-well of the shift, about 80 um2, deep n-well on vdd'),
 ]
 

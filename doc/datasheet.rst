@@ -85,7 +85,7 @@ lead_bias holds R gm constant. A replica Arbel-Goldminz unit (ag_rep) runs at on
 80 uA unit current, with every W/L divided by eight, so its gm/I and its temperature slope
 follow cells B and C. It takes 40 mV across a poly resistor R_in, which carries a bank-derived
 current I_in, and drives its output current through a replica triode device: two strings of
-eight of the lead's fingers, 64 lead resistances in all. The replica's gate sits one follower
+eight of the triode lead's fingers, 64 lead resistances in all. The replica's gate sits one follower
 shift, copied from the leads', below the strings' midpoint, so the drop's square term cancels.
 An error amplifier with a p pair and a dominant pole of 0.8 pF on gls drives the sinks' line.
 It holds the replica's drop at I_k R_k, where R_k is two units of R_in and I_k = (40 + lead_trim)
@@ -100,9 +100,9 @@ so the replica's sink and the leads' sinks see the same drain voltage. The servo
 shifts draw @SERVO_UA@ uA.
 
 lead_trim scales I_k in equal steps of 1/(40 + code) of R (2.5 % at code 0, 1.8 % at code 15).
-R at code 0 is 0.73 of R at code 15. The trim takes out the MIM corner, which the lead cannot
-follow (the lags scale with 1/C and the lead's phase gm R does not), and the static mismatch of
-the lead path. It is set once for each die on a test floor, as below, and then held at every
+R at code 0 is 0.73 of R at code 15. The trim takes out the MIM corner, which the triode lead cannot
+follow (the lags scale with 1/C and the triode lead's phase gm R does not), and the static mismatch of
+the triode lead path. It is set once for each die on a test floor, as below, and then held at every
 temperature and supply.
 
 Setting the trim
@@ -120,7 +120,7 @@ Source impedance
    are from ``signoff sim`` of the plain BP deck benches/q2.sp at tt with ``--at source_ohm=0.001,20``
    and lead_trim 6, on the extracted VDGAs.
 
-The lag that the lead cancels is budgeted by its parts at the 10 MHz code (ccva_w, ag_phase, block
+The lag that the triode lead cancels is budgeted by its parts at the 10 MHz code (ccva_w, ag_phase, block
 benches on the schematic). The w nodes lag by 0.050 and 0.061 rad, and each integrator's cells A
 and B add 0.0075 and 0.0047 rad of their own.
 
@@ -359,7 +359,7 @@ decoded in the register (rtl/biquad_qdecode.sv) into the extra-unit lines of the
 decoder and the reset values are typed out from benches/codes.inc by ``make rtl``
 (scripts/qdecode_sv.py), the table that the analog benches read, so the two cannot differ.
 
-The lead trim is loaded on its own strobe, trim_load, because it is set once for each die at 27 C
+The trim is loaded on its own strobe, trim_load, because it is set once for each die at 27 C
 and 3.3 V on the test floor while f0 and Q are loaded in use. A reset returns it to the typical
 code of the code table (lead_trim_typical), so the die's code must be loaded again after every
 reset.
@@ -430,7 +430,7 @@ reset.
    * - lead_trim
      - 4
      - 6
-     - the lead servo's reference in 16 equal steps, typical code lead_trim_typical
+     - the servo's reference in 16 equal steps, typical code lead_trim_typical
 
 The reset values are the 10 MHz and Q = 1 codes and the typical trim, a stable filter. The logic
 bench (Icarus, command bench logic) loads every f0 and Q code in both orders and all 128 pairs,

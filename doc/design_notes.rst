@@ -241,11 +241,11 @@ Start-up limit cycle at the top codes
 Lead servo and trim
 -------------------
 
-The entries below were measured with the lead bench (bench lead) on the schematic of the lead
-and lead_bias, and q2 on the filter with both VDGAs extracted, unless they say otherwise.
+The entries below were measured with bench lead on the schematic of the triode lead and
+lead_bias, and q2 on the filter with both VDGAs extracted, unless they say otherwise.
 
 Top plate loaded through the gate feed
-   With the first level shift (a 4/4 follower) driving the lead's gate through the old
+   With the first level shift (a 4/4 follower) driving the triode lead's gate through the old
    five-device feed, the top plate showed 1.36 uS at 10 MHz. The feed's 122 fF of channel hangs
    on the gate, so the gate lags z there. Driving the gate straight from the follower gave
    -0.9 uS instead, because the follower lags the gate's 300 fF. Fewer feed devices balance the
@@ -254,7 +254,7 @@ Top plate loaded through the gate feed
    -1.1 to -1.7 uS at 10 MHz and -2 to -5 uS at 20 to 40 MHz whatever the feed, so it was not used.
 
 Shift sinks out of room at ss_cold
-   At ss_cold the lead's gate sits about 0.2 V above vss. With 20/4 sinks, R gmC read 19.5 %
+   At ss_cold the triode lead's gate sits about 0.2 V above vss. With 20/4 sinks, R gmC read 19.5 %
    below its 27 C value, and R moved by -4.4 and +9.5 % over z at vcm +- 60 mV. The sinks were
    in triode, and the replica's sink, 86 mV lower than the leads', sat deeper in triode than
    theirs. The sinks are now 160/8, near weak inversion and long. R gmC then tracks within
@@ -282,7 +282,7 @@ Replica unit's offset at one eighth of the width
    entry. The 1.5 % budget is missed and listed. The trim takes out the static part.
 
 Replica triode's square term at a 100 mV drop
-   A 50 mV input with a 100 mV drop read R gmC 14.3 % low at ss_cold. There the lead's
+   A 50 mV input with a 100 mV drop read R gmC 14.3 % low at ss_cold. There the triode lead's
    overdrive is only 0.14 V, so the midpoint reference no longer cancels the triode's square
    term, and the replica reads more than 64 lead resistances. The input is back at 40 mV and
    the drop at 80 mV, which gives +1.0 % at ss_cold.

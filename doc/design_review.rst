@@ -6,7 +6,7 @@ finding below is a failing case that was worked through by hand, with the fix ta
 and the test or run that shows it. R1 to R13 come from the first review, S1 and S2 from a second
 one, R14 to R26 from the review of the first circuit, of the triode lead that answers it, and two
 trials that followed, R27 to R42 and R48 to R50 from the review of the drawn and modelled filter and
-its trials, and R43 to R47 from the review of the plan for the lead's rebuild. Every finding names its test or run; a finding whose figure is still missed stands on the pending list.
+its trials, and R43 to R47 from the review of the plan for the triode lead's rebuild. Every finding names its test or run; a finding whose figure is still missed stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ its trials, and R43 to R47 from the review of the plan for the lead's rebuild. E
        offset term, so it does not carry cell A's offset through the CCVAs.
      - As R24; make sweep prints the model's spread of Q beside it, without the offset term.
    * - R27
-     - Q moves with in1's DC level: the lead's gate was held at DC while its source followed z.
+     - Q moves with in1's DC level: the triode lead's gate was held at DC while its source followed z.
      - high
      - Each lead's gate sits one follower shift below its own top plate (lead leaf), set by the
        R gm servo; nothing draws DC current from z or the top plate.
@@ -263,7 +263,7 @@ its trials, and R43 to R47 from the review of the plan for the lead's rebuild. E
      - @R32_FIX@
      - @R32_TEST@
    * - R33
-     - The plate orientation was not shown, and a note misplaced the lead's well.
+     - The plate orientation was not shown, and a note misplaced the triode lead's well.
      - medium
      - @R33_FIX@
      - @R33_TEST@
@@ -300,7 +300,7 @@ its trials, and R43 to R47 from the review of the plan for the lead's rebuild. E
        yield with its mean moved to the transistors' nominal Q.
      - make sweep (runs/sweep/results.txt).
    * - R40
-     - The lead could not follow the MIM corner or the cells' temperature.
+     - The triode lead could not follow the MIM corner or the cells' temperature.
      - high
      - R gm servo with a replica Arbel-Goldminz unit and a replica triode device, and the 4-bit
        lead trim set at 27 C and 3.3 V for each die.
@@ -349,7 +349,7 @@ its trials, and R43 to R47 from the review of the plan for the lead's rebuild. E
    * - R47
      - A resistive sense of the top plate loads z at f0.
      - medium
-     - The level shift senses the top plate through a MOS gate; its feed to the lead's gate is
+     - The level shift senses the top plate through a MOS gate; its feed to the triode lead's gate is
        balanced against the follower's lag.
      - bench lead prints the top plate's conductance and capacitance at 10 MHz with the sense in
        place.

@@ -180,7 +180,7 @@ def ccva_loop(folder):
 
 
 def servo_loop(folder):
-    with figures_of("loop gain of the lead servo"):
+    with figures_of("loop gain of the servo"):
         frequency, driver_voltage = _ac(folder, "voltage.txt", "v(xdut.gls)")
         _, load_voltage = _ac(folder, "voltage.txt", "v(xdut.glsr)")
         _, driver_current = _ac(folder, "current.txt", "i(vprobe)")

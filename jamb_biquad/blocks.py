@@ -56,7 +56,7 @@ def deck(name, control, environment):
 
 
 def with_trim(folder, environment):
-    """The environment with the lead trim that the q2 bench's search finds at 27 C and 3.3 V."""
+    """The environment with the trim that the q2 bench's search finds at 27 C and 3.3 V."""
     from . import trim
 
     floor = Path(folder) / "floor_header.spice"

@@ -1,4 +1,4 @@
-"""The q2 bench: the lead trim set at 27 C and 3.3 V as a test floor sets it, then Q at the corner.
+"""The q2 bench: the trim set at 27 C and 3.3 V as a test floor sets it, then Q at the corner.
 
     python3 -m jamb_biquad.trim          Q at the 10 MHz and top f0 codes, in1 at each DC level
     python3 -m jamb_biquad.trim codes    Q at the Q = 2 code over the 16 f0 codes, in1 at vcm
@@ -45,14 +45,14 @@ def floor_header(text):
 def trim_bracket(first, second, target=TARGET_Q, span=TRIM_CODES):
     """The two neighbouring codes around the one that gives target, from (code, Q) at two codes.
 
-    The lead adds phase in proportion to R, and R in proportion to the servo's reference, which
+    The triode lead adds phase in proportion to R, and R in proportion to the servo's reference, which
     the code steps evenly, so 1/Q is close to linear in the code."""
     (code1, q1), (code2, q2) = first, second
     if code1 == code2 or not all(math.isfinite(q) and q > 0 for q in (q1, q2)):
         raise MeasurementError("the trim search needs a positive Q at two different codes")
     slope = (1 / q2 - 1 / q1) / (code2 - code1)
     if slope <= 0:
-        raise CircuitFailure(f"Q does not fall as the lead trim rises ({q1:.4g} at {code1}, {q2:.4g} at {code2})")
+        raise CircuitFailure(f"Q does not fall as the trim rises ({q1:.4g} at {code1}, {q2:.4g} at {code2})")
     code = code1 + (1 / target - 1 / q1) / slope
     low = min(max(math.floor(code), span[0]), span[1] - 1)
     return low, low + 1

@@ -115,7 +115,7 @@ plain CLAMP_N n $w $l $nf [expr {$x + $width / 2.0}] [expr {$ny - $height / 2.0}
 # length: a column of via1 on each strip, an M2 stripe over it, and two M3 and M4 plates, z over
 # the lower half and the top plate over the upper half. The gate pads are joined below the
 # device. z arrives on M5 from cell A's output and on an M3 riser from the channel (cells B),
-# so that both meet on the lead's own plate.
+# so that both meet on the triode lead's own plate.
 set x [expr {$col_r + 1.5}]
 lassign $lead w l nf
 lassign [mos_size p $w $l $nf] width height
@@ -265,7 +265,7 @@ foreach net {z w vdd vss} {
 channel $mtracks {w lg z shift}
 
 # Cell A's output goes on M5 from its link straight to the triode lead's z plate and stays off
-# the trunk, which carries only the inputs of cells B to the lead.
+# the trunk, which carries only the inputs of cells B to the triode lead.
 set za_x [dict get [dict get $ua links] z]
 set za_y [dict get [dict get $ua stubs] z]
 lassign $lead_z lzx lzy

@@ -1,6 +1,6 @@
 // Code register of jamb-biquad: loads the f0 code and the Q code together on one clock edge
 // (50 MHz) and drives the filter's code lines as static register outputs, the Q code already
-// decoded into the extra-unit lines qh and ql of the mirror bank, and the lead trim beside them.
+// decoded into the extra-unit lines qh and ql of the mirror bank, and the trim beside them.
 module biquad_ctrl (
   input  logic       clk,        // 50 MHz
   input  logic       rst_n,      // active low, asynchronous assertion

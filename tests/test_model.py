@@ -128,7 +128,7 @@ def test_white_current_at_w1_integrates_to_r_w_over_the_bandpass_bandwidth():
 
 
 def test_lead_noise_integrates_to_4ktr_through_the_in2_and_in3_paths():
-    # the lead in series with C1 is a source at in2 (BP, peak beta1 = 2), with C2 one at in3 (HP, beta2 = 0.5)
+    # the triode lead in series with C1 is a source at in2 (BP, peak beta1 = 2), with C2 one at in3 (HP, beta2 = 0.5)
     temperature, ohm = 300.0, 1.0
     density = math.sqrt(4 * model.BOLTZMANN * temperature * ohm)
     frequency = np.geomspace(1e3, 1e11, 4000)

@@ -11,11 +11,12 @@ The published form runs from +-1.5 V with 20 pF capacitors. Each Arbel-Goldminz 
            z1                    z2         │
  in2 ─C1─lead1┘         in3 ─C2─lead2┘      └── to n of VDGA1 and VDGA2
  iref, f0_code[3:0], qh[3:0], ql[3:0] ── mirror_bank ── cell currents, buffer, clamp and lead bias
- vcm (1 kOhm from the bench) ──┬── gates of cells B and C, clamp_bias, lead_bias
+ lt[3:0] ── lead_bias (R gm servo) ── gls, the sinks of both leads' level shifts
+ vcm (1 kOhm from the bench) ──┬── gates of cells B and C, clamp_bias
                                └── 30 pF MIM ── vss
 ```
 
-Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C. A triode pfet (the triode lead) sits between z and the capacitor's top plate and cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop. Its gate is set by a replica in lead_bias that carries a bank current at vcm's level, so that its resistance follows the cells' gm over process and supply, and is fed through about 1 MOhm, so that it rides on z. Its n-well sits on the top plate, so the z swing does not modulate it. The capacitor's bottom plate faces the driven pin. A small MOS clamp on each w node stays off within vcm +- 0.3 V and keeps the filter out of a limit cycle in overload. One VDGA is drawn in Magic (layout/vdga.tcl), and both VDGAs of the filter are simulated from its extraction. The datasheet (doc/datasheet.rst) gives ports, codes and the figures of every block.
+Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C. A triode pfet (the triode lead) sits between z and the capacitor's top plate and cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop. Its gate sits one level shift below its own top plate: an n follower senses the plate by its gate alone, so nothing draws DC current from z, and it drives the gate through about 800 kOhm, so the channel bootstraps the gate to z at f0. lead_bias is an R gm servo. A replica Arbel-Goldminz unit at one eighth of the cells' current drives a replica of 64 lead fingers, and an error amplifier sets the followers' sinks (line gls) so that R gmC stays at a ratio of matched currents and resistors. A 4-bit lead trim (lt0 to lt3) scales that ratio. It is set once for each die at 27 C and 3.3 V and takes out the MIM corner, which the triode lead cannot follow, and the triode lead path's static mismatch. The capacitor's bottom plate faces the driven pin. A small MOS clamp on each w node stays off within vcm +- 0.3 V and keeps the filter out of a limit cycle in overload. One VDGA is drawn in Magic (layout/vdga.tcl), and both VDGAs of the filter are simulated from its extraction. The datasheet (doc/datasheet.rst) gives ports, codes, the trim procedure and the figures of every block.
 
 ![the drawn VDGA](doc/vdga_layout.png)
 
