@@ -132,8 +132,9 @@ z lets cell B deliver more current than cell C can return, so w runs to a rail a
 fall into a limit cycle. Each w node therefore carries a small clamp (w_clamp), a p device that
 sinks current above vcm + 0.3 V and an n device that sources it below vcm - 0.3 V. Replicas in
 clamp_bias set their gates from a 30 kOhm string on each side of vcm. Inside the deadband the
-clamps sit far in weak inversion and add about 30 fF to w, so a signal at w of more than about
-0.25 V peak engages them. Their bodies sit on the rails, so no well hangs on w. THD is
+clamps sit in weak inversion and add about 30 fF to w. At rest each clamp conducts 0.07 to
+0.08 uA at tt and 0.49 (p) and 0.56 uA (n) at ff_hot (bank_dc, schematic). A signal at w of
+more than about 0.25 V peak engages them. Their bodies sit on the rails, so no well hangs on w. THD is
 specified at the Q = 1 code, where w carries about 50 mV.
 
 Ports
@@ -779,9 +780,14 @@ The model bench (command bench model, run at every corner in CI) simulates the b
 the corner's models and netlists and fits the parameters. benches/model/cells.sp runs every
 Arbel-Goldminz cell of the filter on the bank's own currents for gm, phase and output current
 noise, and the buffer for its gain and noise. benches/model/vdga.sp holds both drawn VDGAs apart,
-biased as in the filter with p and n on sources and z on a 1 MH choke, and injects current into
-z and w and drives p and n in turn for Yz, beta, Yw, gmA from each input and the inputs'
-capacitance. The floating capacitor is simulated from the extracted MIM units and the wiring
+biased as in the filter with their leads on the servo. Each VDGA's inputs join the filter's DC
+nodes through 1 MH and are driven through 1 F, so z and w settle where the filter's own DC loop
+puts them. The bench injects current into z and w and drives p and n in turn for Yz, beta, Yw,
+gmA from each input and the inputs' capacitance. The fixture places its devices in the filter's
+order, so a mismatch sample draws the same devices as the filter's sample of that seed. The
+model bench first finds the trim code at 27 C and 3.3 V as the q2 bench does, and every block
+simulation and the filter run at that code, so the triode lead's R that the model fits is the
+one the servo sets at the corner. The floating capacitor is simulated from the extracted MIM units and the wiring
 between its plates. The bench then simulates the whole filter at the 10 MHz code and prints the
 model's f0, Q and noise beside the transistors'.
 
@@ -863,12 +869,14 @@ Every code under mismatch
 
 ``make sweep`` runs the model over all 128 codes (16 f0 codes by 8 Q codes) at tt and at the two
 corners that bound Q, ss_cold and ff_hot. It simulates the block parameters without mismatch and
-over 30 samples at each corner (runs/sweep.toml, bench model_parameters), draws each parameter
-1000 times from a normal spread with its samples' mean and sigma (seed 7), and reads f0 and Q
-from the loop's poles. The drawn VDGAs are measured at the 10 MHz code and at the Q = 1 and Q = 2
-codes and moved to the other codes by each cell's gm against its code current. The BP drive's
+over 30 samples at each corner (runs/sweep.toml, bench model_parameters, each corner and sample
+trimmed at 27 C as the q2 bench trims it), draws 1000 records from the samples' mean and
+covariance (seed 7), and reads f0 and Q from the loop's poles. The drawn VDGAs are measured at the
+10 MHz code and at the Q = 1 and Q = 2 codes, and each record moves to the other codes by its own
+cells' gm against their code currents. The BP drive's
 20 Ohm is in series with C1, as in the benches. Beside it, bench q2_codes gives the transistors'
-Q at the Q = 2 code over the 16 f0 codes. The whole table, with f0 and Q and their spread at every
+Q at the Q = 2 code over the 16 f0 codes with the corner's trim, and bench q2 the transistors'
+samples of the same seeds. The whole table, with f0 and Q and their spread at every
 code, is runs/sweep/results.txt (runs/sweep/summary.json for the plot).
 
 .. list-table:: Sweep summary (make sweep)
@@ -1014,13 +1022,41 @@ Blocks
      - -135, +125 at tt; 83 at ff_hot, 151 at ss_cold
      - ccva_range
    * - lead, lead_bias
-     - lead resistance (Ohm); R gmC; replica current against its diode (%)
-     - 328; 0.253; 99.5
+     - lead resistance at the typical trim code (Ohm); R gmC; servo and both shifts (uA)
+     - 337; 0.260; 114
      - lead, tt
    * - lead, lead_bias
-     - R gmC at ss_cold, ss_hot, ff_cold, ff_hot
-     - 0.274, 0.238, 0.277, 0.240
+     - R gmC against its own 27 C value at ss_cold, ss_hot, ff_cold, ff_hot (%)
+     - +1.2, +2.3, -1.2, -0.2
      - lead
+   * - lead, lead_bias
+     - R over z at vcm - 60 and + 60 mV (%)
+     - +0.18, -0.15 at tt; +2.6, -1.2 at ss_cold
+     - lead
+   * - lead, lead_bias
+     - top plate's conductance and capacitance at 10 MHz with the sense in place (uS, fF)
+     - 0.32, 102 at tt; -0.01 to 0.21, 98 to 135 elsewhere
+     - lead
+   * - lead, lead_bias
+     - sigma of R gmC over 30 samples (%); sigma of the servo's error (mV)
+     - 2.4; 1.06
+     - lead, tt
+   * - lead_bias
+     - servo phase margin (deg) and unity-gain frequency (kHz)
+     - 66 to 71; 430 to 840
+     - servo_loop, every corner
+   * - ag_cell_a
+     - r_z at 110 uA, output at vcm - 0.15 V, vcm, vcm + 0.15 V (kOhm)
+     - 111, 303, 449
+     - ag_rz, ss_cold
+   * - ag_cell_a
+     - MN6's vds - vdsat at 110 uA, the same output levels (mV)
+     - -81, +59, +206
+     - ag_cascodes, ss_cold
+   * - ag_cell_a
+     - least tail current over vcm +- 0.15 V at 110 uA (%)
+     - 96.7
+     - ag_window, ss_cold
    * - mirror_bank
      - iba at codes 0 and 15; ih, il; ihx at kH = 8; ibuf (uA)
      - 6.95, 111.2; 80.9; 80.9; 20.2
@@ -1035,8 +1071,16 @@ Blocks
      - bank_dc, tt
    * - mirror_bank
      - least device noise term; negative or NaN terms
-     - 2.4e-10; 0
+     - 4.4e-12; 0
      - bank_noise, tt
+   * - mirror_bank
+     - least cascode margin with clamp_bias on gp and gn (mV)
+     - 340 at tt, 373 at ss_cold
+     - bank_dc
+   * - w_clamp
+     - rest current of the p and n clamp with w at vcm (uA)
+     - 0.074, 0.080 at tt; 0.49, 0.56 at ff_hot
+     - bank_dc
    * - sf_buffer
      - gain (dB), bandwidth into 1 pF (MHz), input capacitance (fF)
      - -0.21, 807, 28.7
@@ -1052,8 +1096,8 @@ Blocks
 
 The bank's currents read about 1.1 % high at tt because the bench's iref includes the current of
 its 10 MOhm source resistance. The triode lead is about 1.6 times the resistance that ccva_w asks at the
-Q = 2 code, because the drawn wiring on z and w adds lag of its own. It was sized on the whole
-filter with both VDGAs extracted.
+Q = 2 code, because the drawn wiring on z and w and the cells' own phase add lag of their own. Its
+R is set by the servo and the trim on the whole filter with both VDGAs extracted.
 
 Drawn VDGA
 ----------
