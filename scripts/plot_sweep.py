@@ -8,6 +8,7 @@ import numpy as np
 import plotting
 
 WINDOW = (1.7, 2.3)
+BUDGET = (2 * 0.93, 2 * 1.07)
 
 
 def main(source, target):
@@ -23,9 +24,12 @@ def main(source, target):
                   label=f"transistors, {corner}")
     for level in WINDOW:
         axis.axhline(level, color="k", linestyle="--", linewidth=0.8)
+    for level in BUDGET:
+        axis.axhline(level, color="k", linestyle=":", linewidth=0.8)
     axis.set_xticks(codes[::3])
     draws = summaries[0]["draws"]
-    title = f"make sweep: Q at the Q = 2 code, extracted VDGAs; bands span {draws} mismatch draws of the model"
+    title = (f"make sweep: Q at the Q = 2 code, extracted VDGAs, each corner trimmed at 27 C; bands span {draws} "
+             "mismatch draws of the model; dashed the row's window, dotted the budget of +-7 %")
     plotting.save(figure, axis, ("f0 code", "BP Q"), title, target)
 
 
