@@ -123,8 +123,9 @@ Second harmonic from the triode lead's body
    With its n-well on vcm the triode lead's threshold moved with the z swing, and its conductance changed
    by 22 % over z +- 70 mV even with the gate following z (lead). The n-well now sits on the top
    plate, which follows z within the i R drop, so that term is gone (under 0.01 %). The well's
-   junction (about 50 fF) hangs on the top plate, in series with C, not on z. THD fell from 2.25
-   to 1.2 % at ff_cold on the extracted VDGAs.
+   junction (about 50 fF) hangs on the top plate, which is joined to z through the lead's R
+   alone, so at f0 it loads z like any other capacitance there. THD fell from 2.25 to 1.2 % at
+   ff_cold on the extracted VDGAs.
 
 Q mismatch split by block
    With mult raised to 1e6 on one group of devices at a time (q2, 30 samples, tt), the variance of

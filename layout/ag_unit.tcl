@@ -162,7 +162,7 @@ proc mos_bars {dev stripnets gatenets gatesides {order {}}} {
 # Strap over a row's source bar at height ybar and its dummies' gate bar at ypad: M3 and M4
 # over the whole row, a via2 between every second pair of strips and a via3 every 2 um. The M4
 # reaches out past the row's edge (dir -1 below, +1 above) under a row of via4 to the supply
-# rail on M5; returns the rail's centre line.
+# rail on M5; returns the centre line of a 6 um rail that covers the via4 and lies over the row.
 proc row_strap {dev ybar ypad dir} {
     set strips [dict get $dev strips]
     set y1 [expr {min($ybar, $ypad) - 0.3}]
@@ -192,7 +192,7 @@ proc row_strap {dev ybar ypad dir} {
     for {set k 0} {$k <= $n} {incr k} {
         via4 [expr {$x1 + 0.8 + $k * ($x2 - $x1 - 1.6) / $n}] $yrail
     }
-    return $yrail
+    return [expr {$yrail - $dir * 2.2}]
 }
 
 # Gives each net of a device's bars a riser slot, the free one nearest the middle of its
@@ -265,6 +265,14 @@ proc track_note {y x} {
     } else {
         set track_span($key) [list $x $x]
     }
+}
+
+proc track_match {y1 y2} {
+    global track_span
+    lassign $track_span([grid $y1]) a1 b1
+    lassign $track_span([grid $y2]) a2 b2
+    set track_span([grid $y1]) [list [expr {min($a1, $a2)}] [expr {max($b1, $b2)}]]
+    set track_span([grid $y2]) $track_span([grid $y1])
 }
 
 proc track_start {y} {
@@ -483,9 +491,10 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
     set dn2 ${prefix}_dn2
     set wide [list $inp $inn $out $spa $spb $sna $snb $dn1 $dn2 $dp1 $dp2]
 
-    # Each row holds, from the far end toward the links, doublet a, the mirror row and doublet
-    # b, so that each doublet's common source reaches the mirror row as the mirror image of the
-    # other's, then the cascodes (and the replica pair on the p side). The mirror rows run
+    # Each row holds, from the far end toward the links, the mirror row, the doublets and the
+    # cascodes (and the replica pair on the p side), so that the inputs' tracks stay short and
+    # carry little resistance. The tracks of each pair of common sources are drawn equally
+    # long, so that both doublets see the same wiring. The mirror rows run
     # A B C D D C B A (n: diode, tail a, tail b, p reference feed) and (A B C C B A) x 8 (p:
     # reference, tail a, tail b).
     lassign [dict get $sizes mirror] w l nf
@@ -501,17 +510,17 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
         lappend pdrains $xr $spa $spb $spb $spa $xr
     }
     set ndevs [list \
-            ndoublet MN1 {} {} {} \
             nmirror MN7 {} {} {} \
+            ndoublet MN1 {} {} {} \
             ndoublet MN3 {} {} {} \
             ncas MN5 $vdd $spa $dn1 \
             ncas MN6 $out $spa $dn2]
     set pdevs [list \
-            pdoublet MP1 {} {} {} {} \
             pmirror MP7 {} {} {} {} \
             pdoublet MP3 {} {} {} {} \
             replica MP11 $vpb $inn $xr $xr \
             replica MP10 $vpb $inp $xr $xr \
+            pdoublet MP1 {} {} {} {} \
             pcas MP5 $vss $snb $dp1 $vdd \
             pcas MP6 $out $snb $dp2 $vdd]
 
@@ -546,9 +555,9 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
         lassign [unit_outline $sizes $dev n $nmirror $pmirror] type w l nf
         lassign [mos_size n $w $l $nf] width height
         if {$dev eq "ndoublet"} {
-            set x [expr {$x + 2.6}]
+            set x [expr {$x + 3.7}]
             lappend nplace [expr {$x + $width / 2.0}]
-            set x [expr {$x + $width + 2.6 + $gap}]
+            set x [expr {$x + $width + 3.7 + $gap}]
         } else {
             lappend nplace [expr {$x + $width / 2.0}]
             set x [expr {$x + $width + $gap}]
@@ -633,6 +642,8 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
     }
 
     # links, each only as long as its tracks and stub need
+    set link_vdd [expr {$ptop + 5.0}]
+    set link_vss [expr {$ptop - 8.8}]
     set linkmap {}
     foreach net $links lx $linkx {
         set ys {}
@@ -643,21 +654,24 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
             track_note $y $lx
         }
         if {[dict exists $stubs $net]} {lappend ys [dict get $stubs $net]}
-        # the supply links also reach their rails, where the unit's other supply currents enter
+        # The supply links reach rails of their own over the channels, clear of the port stubs,
+        # so that the currents of the unit's other devices never flow in a mirror row's rail.
         if {$net eq $vdd} {
-            lappend ys $rail_vdd
-            via3 $lx $rail_vdd
-            via4 $lx $rail_vdd
+            lappend ys $link_vdd
+            via3 $lx $link_vdd
+            via4 $lx $link_vdd
         } elseif {$net eq $vss} {
-            lappend ys $rail_vss
-            via3 $lx $rail_vss
-            via4 $lx $rail_vss
+            lappend ys $link_vss
+            via3 $lx $link_vss
+            via4 $lx $link_vss
         }
         vwire m3 $lx [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}] 0.34
         dict set linkmap $net $lx
     }
+    track_match [dict get $ntracks $sna] [dict get $ntracks $snb]
+    track_match [dict get $ptracks $spa] [dict get $ptracks $spb]
     channel $ntracks $wide
     channel $ptracks $wide
     set top [expr {$prow + $hp}]
-    return [dict create bbox [list $x0 $y0 $xend $top] links $linkmap stubs $stubs rails [list $rail_vdd $rail_vss]]
+    return [dict create bbox [list $x0 $y0 $xend $top] links $linkmap stubs $stubs rails [list $rail_vdd $rail_vss $link_vdd $link_vss]]
 }

@@ -296,42 +296,48 @@ dict for {net x} $trunks {
     dict set trunk_span $net $lo
 }
 
-# Supply rails on M5 over every mirror row's strap, vdd from a spine on the left edge and vss
-# from one on the right. A rail runs as far as the units at its height reach, and cell A's vdd
+# Supply rails on M5, vdd from a spine on the left edge and vss from one on the right: a wide
+# rail over every mirror row's strap and a narrower one to every unit's supply links, which meet
+# only at the spines. A rail runs as far as the units at its height reach, and cell A's mirror
 # rail stops at the trunks, clear of the capacitor's top plates.
 select top cell
 lassign [box values] ex1 ey1 ex2 ey2
 set edge_l [expr {$ex1 * 0.005}]
 set edge_r [expr {$ex2 * 0.005}]
-set spine_vdd [expr {$edge_l - 2.25}]
-set spine_vss [expr {$edge_r + 2.25}]
+set spine_vdd [expr {$edge_l - 6.0}]
+set spine_vss [expr {$edge_r + 6.0}]
 set reach {}
+proc reach_to {key end far} {
+    upvar reach reach
+    if {[dict exists $reach $key]} {
+        set end [expr {$far > 0 ? max([dict get $reach $key], $end) : min([dict get $reach $key], $end)}]
+    }
+    dict set reach $key $end
+}
 foreach u [list $ub $ubx $ua $uc $ucx] {
-    lassign [dict get $u rails] yv yn
+    lassign [dict get $u rails] yv yn lv ln
     lassign [dict get $u bbox] ux1 uy1 ux2 uy2
-    set right [expr {$ux1 < $trunk_x0 ? $trunk_x0 - 1.0 : $edge_r - 1.1}]
-    set left [expr {$ux1 < $trunk_x0 ? $edge_l + 1.1 : $col_r}]
-    set key "vdd [grid $yv]"
-    dict set reach $key [expr {[dict exists $reach $key] ? max([dict get $reach $key], $right) : $right}]
-    set key "vss [grid $yn]"
-    dict set reach $key [expr {[dict exists $reach $key] ? min([dict get $reach $key], $left) : $left}]
+    reach_to "vdd [grid $yv] 6.0" [expr {$ux1 < $trunk_x0 ? $trunk_x0 - 1.0 : $edge_r + 0.4}] 1
+    reach_to "vss [grid $yn] 6.0" [expr {$ux1 < $trunk_x0 ? $edge_l - 0.4 : $col_r}] -1
+    reach_to "vdd [grid $lv] 3.0" [expr {[dict get [dict get $u links] vdd] + 0.8}] 1
+    reach_to "vss [grid $ln] 3.0" [expr {[dict get [dict get $u links] vss] - 0.8}] -1
 }
 set ylo 1e9
 set yhi -1e9
 dict for {key end} $reach {
-    lassign $key net y
+    lassign $key net y width
     if {$net eq "vdd"} {
-        hwire m5 $y $spine_vdd $end 3.0
+        hwire m5 $y $spine_vdd $end $width
     } else {
-        hwire m5 $y $end $spine_vss 3.0
+        hwire m5 $y $end $spine_vss $width
     }
     set ylo [expr {min($ylo, $y)}]
     set yhi [expr {max($yhi, $y)}]
 }
-vwire m5 $spine_vdd [expr {$ylo - 1.5}] [expr {$yhi + 1.5}] 3.5
-vwire m5 $spine_vss [expr {$ylo - 1.5}] [expr {$yhi + 1.5}] 3.5
-label_at m5 $spine_vdd [expr {$ylo - 1.0}] vdd
-label_at m5 $spine_vss [expr {$ylo - 1.0}] vss
+vwire m5 $spine_vdd [expr {$ylo - 3.0}] [expr {$yhi + 3.0}] 8.0
+vwire m5 $spine_vss [expr {$ylo - 3.0}] [expr {$yhi + 3.0}] 8.0
+label_at m5 $spine_vdd [expr {($ylo + $yhi) / 2.0}] vdd
+label_at m5 $spine_vss [expr {($ylo + $yhi) / 2.0}] vss
 
 # ports on the trunks' lower ends and the row of the triode lead's tracks; z is labelled but stays inside
 dict for {net x} $trunks {
