@@ -114,9 +114,11 @@ plots: all layout-plot
 SWEEP_RUNS := build/sweep
 sweep: all
 	signoff sim runs/sweep.toml model_parameters q2_codes --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(SWEEP_RUNS)/nominal
-	signoff sim runs/sweep.toml model_parameters q2 --corner tt,ss_cold,ff_hot --samples 30 -j 6 --out $(SWEEP_RUNS)/mismatch
+	signoff sim runs/sweep.toml model_parameters --corner tt,ss_cold,ff_hot --samples 30 -j 6 --out $(SWEEP_RUNS)/mismatch
+	@# q2 exits non-zero on the rows it misses (q2_top at ff_hot); the sweep reads its tables and counts them
+	-signoff sim runs/sweep.toml q2 --corner tt,ss_cold,ff_hot --samples 30 -j 6 --out $(SWEEP_RUNS)/mismatch_q2
 	@mkdir -p runs/sweep
-	$(PYTHON) -m jamb_biquad.sweep $(SWEEP_RUNS)/nominal $(SWEEP_RUNS)/mismatch runs/sweep/results.txt runs/sweep/summary.json
+	$(PYTHON) -m jamb_biquad.sweep $(SWEEP_RUNS)/nominal $(SWEEP_RUNS)/mismatch runs/sweep/results.txt runs/sweep/summary.json $(SWEEP_RUNS)/mismatch_q2
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_sweep.py runs/sweep/summary.json doc/model_sweep.png
 

@@ -250,8 +250,12 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
    * - R30
      - The drawn tail mirrors were not matched, and wire resistance split them.
      - high
-     - @R30_FIX@
-     - @R30_TEST@
+     - Each unit's tail and reference mirrors form one interdigitated row with a dummy at each end,
+       strapped to metal 5 supply rails of their own; the doublet rows end in dummies and their
+       common sources run on equal tracks; cell A's output, the triode lead and the top-plate bus
+       are strapped on metal 5.
+     - Bench vdga_tails (scripts/vdga_tails.py, runs/vdga_rc.toml) prints every unit's tail and
+       reference currents of the extracted VDGA, with or without wire resistance.
    * - R31
      - Every extracted figure lacked wire resistance.
      - high
@@ -260,8 +264,10 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
    * - R32
      - The floating-well check was outside CI.
      - medium
-     - @R32_FIX@
-     - @R32_TEST@
+     - Every deep n-well is tapped around its ring; make test runs make layout-check, which fails on
+       a floating well or an untied substrate in the extracted netlist.
+     - CI (make test); the planted fault tests/faults/vdga_layout_no_well_taps.patch in
+       signoff/vdga.toml is caught by the layout check.
    * - R33
      - The plate orientation was not shown, and a note misplaced the triode lead's well.
      - medium

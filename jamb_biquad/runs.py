@@ -7,11 +7,11 @@ import numpy as np
 from . import MeasurementError, response, tables
 
 
-def folder(out, bench, corner):
-    """FOLDER/spec/BENCH/CORNER, which must hold the run's ngspice log."""
+def folder(out, bench, corner, log="run.log"):
+    """FOLDER/spec/BENCH/CORNER, which must hold the run's log (run.log of a deck, command.log of a command)."""
     path = Path(out) / "spec" / bench / corner
-    if not (path / "run.log").is_file():
-        raise MeasurementError(f"{out} holds no {bench} run at {corner} ({path / 'run.log'} is missing)")
+    if not (path / log).is_file():
+        raise MeasurementError(f"{out} holds no {bench} run at {corner} ({path / log} is missing)")
     return path
 
 

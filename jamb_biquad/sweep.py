@@ -1,9 +1,10 @@
 """Every code of the filter under mismatch, from the model and the block parameters of runs/sweep.toml.
 
-    python3 -m jamb_biquad.sweep NOMINAL_RUNS MISMATCH_RUNS TABLE SUMMARY
+    python3 -m jamb_biquad.sweep NOMINAL_RUNS MISMATCH_RUNS TABLE SUMMARY [Q2_RUNS]
 
 NOMINAL_RUNS holds model_parameters and q2_codes at each corner without mismatch, MISMATCH_RUNS
-model_parameters over the samples, and q2 over the same samples where it was run. Each draw is a
+model_parameters over the samples, and q2 over the same samples where it was run (in Q2_RUNS
+where given). Each draw is a
 normal vector with the samples' mean and covariance, so the parameters of one block keep their
 correlation with those of the others and with the same block at the other codes.
 """
@@ -172,7 +173,7 @@ def code_grid(record, named):
 
 def transistor_q(out, corner, named):
     """BP f0 and Q of the q2_codes bench over the 16 f0 codes."""
-    run = runs.folder(out, "q2_codes", corner)
+    run = runs.folder(out, "q2_codes", corner, "command.log")
     return runs.bandpass(run, [f"bp_code{code}.txt" for code in F0_CODES])
 
 
@@ -182,7 +183,7 @@ def transistor_samples(out, corner):
             for number, path in _samples(Path(out) / "spec" / "q2", corner, "command.log").items()}
 
 
-def corner_summary(nominal_out, mismatch_out, corner, named):
+def corner_summary(nominal_out, mismatch_out, corner, named, q2_out=None):
     nominal = records(nominal_out, corner)[0]
     samples = records(mismatch_out, corner)
     q2, f3 = named["q2"], named["f0_10mhz"]
@@ -206,7 +207,7 @@ def corner_summary(nominal_out, mismatch_out, corner, named):
     # each sample with its own parameters, beside the transistors' samples of the same seeds where q2 ran
     per_sample = {number: model.dominant(*vdgas(record, f3, q2, named))[1]
                   for number, record in numbered_records(mismatch_out, corner).items()}
-    transistors = transistor_samples(mismatch_out, corner)
+    transistors = transistor_samples(q2_out or mismatch_out, corner)
     pairs = sorted(set(per_sample) & set(transistors))
     difference = [per_sample[number] - transistors[number] for number in pairs]
     per_sample, transistors = list(per_sample.values()), list(transistors.values())
@@ -278,15 +279,16 @@ def table(summaries, named, command):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 -m jamb_biquad.sweep NOMINAL_RUNS MISMATCH_RUNS TABLE SUMMARY", file=sys.stderr)
+    if len(argv) not in (4, 5):
+        print("usage: python3 -m jamb_biquad.sweep NOMINAL_RUNS MISMATCH_RUNS TABLE SUMMARY [Q2_RUNS]", file=sys.stderr)
         return 2
-    nominal_out, mismatch_out, table_path, summary_path = argv
+    nominal_out, mismatch_out, table_path, summary_path = argv[:4]
+    q2_out = argv[4] if len(argv) == 5 else None
     named = blocks.codes() | {"source_ohm": blocks.source_ohm()}
     try:
         # one process for each corner, three of the machine's cores
         with multiprocessing.Pool(len(CORNERS)) as pool:
-            summaries = pool.starmap(corner_summary, [(nominal_out, mismatch_out, corner, named) for corner in CORNERS])
+            summaries = pool.starmap(corner_summary, [(nominal_out, mismatch_out, corner, named, q2_out) for corner in CORNERS])
     except MeasurementError as error:
         print(f"sweep failed: {error}", file=sys.stderr)
         return 1

@@ -193,7 +193,7 @@ def _runs(tmp_path, model_q, transistors_q, transistors_nominal):
     (folder / "parameters.json").write_text(json.dumps(_ideal(model_q[0])))
     folder = nominal / "spec" / "q2_codes" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("")
+    (folder / "command.log").write_text("")
     for code in range(16):
         biquads.write_table(folder / f"bp_code{code}.txt", frequency,
                             {"v(out)": biquads.responses(frequency, 1e7, transistors_nominal)[1]})
