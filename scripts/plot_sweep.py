@@ -28,8 +28,8 @@ def main(source, target):
         axis.axhline(level, color="k", linestyle=":", linewidth=0.8)
     axis.set_xticks(codes[::3])
     draws = summaries[0]["draws"]
-    title = (f"make sweep: Q at the Q = 2 code, extracted VDGAs, each corner trimmed at 27 C; bands span {draws} "
-             "mismatch draws of the model; dashed the row's window, dotted the budget of +-7 %")
+    title = (f"make sweep: Q at the Q = 2 code, extracted VDGAs, trimmed at 27 C\n"
+             f"bands: {draws} draws of the model; dashed: the row; dotted: +-7 %")
     plotting.save(figure, axis, ("f0 code", "BP Q"), title, target)
 
 
