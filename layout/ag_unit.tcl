@@ -350,9 +350,9 @@ proc doublet {name type w l cx cy ga da gb db s b tracks} {
 # Mirror row: the devices of one mirror interdigitated in one diffusion, every drain strip
 # shared by two fingers, drains in the order given (a palindrome, so every device has the row's
 # centroid), sources on one bar under the strap, a dummy at each end with its gate on the
-# source. gateside is the side toward the channel. The sources reach the supply only through
-# the strap and its rail, so that no other device's current flows in them; returns the rail's
-# centre line.
+# source. gateside is the side toward the channel. The sources and the guard ring reach the
+# supply only through the strap and its rail, so that no other device's current flows in them;
+# returns the rail's centre line.
 proc mirror_row {name type w l cx cy drains gate source gateside tracks} {
     set nf [expr {2 * [llength $drains] + 2}]
     set dev [mos $name $type $w $l $nf $cx $cy]
@@ -374,8 +374,15 @@ proc mirror_row {name type w l cx cy drains gate source gateside tracks} {
             lappend routed $net $y $lo $hi
         }
     }
-    mos_route $dev $routed $source $tracks
+    foreach {net x ys} [bar_risers $dev $routed] {
+        riser $x $ys [dict get $tracks $net]
+    }
+
+    # the guard ring on the source bar, so the body rides on the sources
     set ybar [expr {$gateside eq "top" ? $cy - $w / 2.0 + 0.3 : $cy + $w / 2.0 - 0.3}]
+    set left [dict get $dev left]
+    via1 $left $ybar
+    hwire m2 $ybar [expr {$left - 0.16}] [lindex [dict get $dev strips] 0] 0.32
     return [row_strap $dev $ybar [dict get $dev pad$away] [expr {$gateside eq "top" ? -1 : 1}]]
 }
 
