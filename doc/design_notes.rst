@@ -399,3 +399,144 @@ Two-point AC sweeps and noise plot names in the model bench
    spectra noise1, noise3 and so on, but ngspice numbers plots across every analysis of the run,
    so the filter deck's spectrum was not where it looked. Each noise run now reads its spectrum
    with ``setplot previous``.
+
+Drawn VDGA layout
+-----------------
+
+The entries below concern layout/vdga.tcl and layout/ag_unit.tcl. Figures marked capacitance only
+come from the sign-off extraction with fingers merged, and figures marked with wire resistance
+from the same layout extracted through runs/vdga_rc.toml, a copy of the block's configuration
+with ``parasitics = "rc"``. Both VDGAs of the filter are simulated from the extraction named, the
+other blocks from their schematics, at the typical lead trim code and with no mismatch.
+
+Lead block after the level-shift lead
+   The lead gained a level shift and lost its five-device feed, so the block above cells C was
+   redrawn: under its channel the shift sink (160/8 as one 16-finger device) and the clamp's n
+   device, over it the triode lead, the shift follower in an isolated p-well of its own, the
+   two-finger 0.42/20 feed and the clamp's p device. The follower's gate senses the top plate on
+   the top-plate bus. Cell A's n cascodes are drawn 12/0.8 in two fingers.
+
+Deep n-wells tapped at one contact
+   Each isolated p-well's deep n-well had a single contact on its ring, and with it removed every
+   well floated while DRC and LVS still passed. Each of the eleven rings (two n doublets in each
+   of the five units and the level shift) now carries a contact every micron on all four sides
+   under an M1 ring. ``make test`` runs ``make layout-check``, and the planted fault
+   tests/faults/vdga_layout_no_well_taps.patch, which leaves out those contacts, makes the check
+   fail with every ring floating.
+
+Wire resistance in the capacitor's path
+   The first redraw for the new lead read Q 1.952 at the 10 MHz code and 1.640 at the top code
+   with wire resistance, against 2.071 and 2.013 with capacitance only (q2, tt). The
+   capacitor's path and the supplies were reworked until the two extractions agreed.
+
+   Cell A's output now reaches the lead on M5, straight to a plate over the lead's z strips,
+   and the inputs of cells B reach the same plate on their own riser. The wiring from cell A
+   then sits in series with a current source, ahead of the point that cells B sense, where it
+   adds no lead. Every strip of the lead has a column of via1 under an M2 stripe, and M3 and
+   M4 plates join the z strips over the lower half and the top-plate strips over the upper
+   half. The top-plate plates rise into a 2 um M4 bus, which meets each MIM unit's top plate
+   over its whole width, and each bottom plate leaves on a 1.4 um M4 riser to a 2 um bus.
+
+   With the resistors of vdd and vss set to 1 mOhm in the netlist with wire resistance, Q at
+   the top code rose from 1.988 to 2.036, against 2.018 with capacitance only (an intermediate
+   drawing, q2, tt), so the supplies carried most of what was left. The dump cascodes of every
+   cell return the complement of its output current into vdd and vss, and where that current
+   shared wiring with the sources of the tails and their reference, the tails moved at signal
+   frequency while the gate line followed with a lag. Each mirror row now reaches the supply
+   only through its own strap and a 6 um M5 rail over it, each unit's supply links have separate
+   3 um M5 rails over the channels, and the two meet only at 8 um spines on the block's edges,
+   which carry the vdd and vss ports. Each mirror row's guard ring sits on its own source bar.
+
+   The comparison below ran once outside CI: ``signoff extract runs/vdga_rc.toml vdga --to
+   build/extracted_rc``, the fingers merged by scripts/merge_fingers.py, and ``signoff sim``
+   of q2 with ``--samples 0`` on a copy of signoff/biquad.toml whose extracted netlist is the
+   one with wire resistance. Q and every tail current must move by 1 % at most. That holds at
+   tt and not at ss_cold, where on the drawing one step earlier supply resistance still took
+   0.9 % at the 10 MHz code and 2.9 % at the top code (vdd and vss resistors at 1 mOhm: 1.949
+   and 1.771) and the other nets a further 0.4 and 1.2 %.
+
+   .. list-table:: Q with capacitance only and with wire resistance, drawn VDGA as committed
+      :header-rows: 1
+
+      * - Corner
+        - Q, 10 MHz code, capacitance only
+        - with wire R
+        - change
+        - Q, top code, capacitance only
+        - with wire R
+        - change
+      * - tt
+        - 2.076
+        - 2.072
+        - -0.19 %
+        - 2.033
+        - 2.017
+        - -0.82 %
+      * - ss_cold
+        - 1.958
+        - 1.933
+        - -1.27 %
+        - 1.798
+        - 1.725
+        - -4.06 %
+
+   The bench vdga_tails (``signoff sim signoff/vdga.toml vdga_tails --corner tt`` and the same
+   on runs/vdga_rc.toml) prints the drain current of every unit's reference, tails and mirror
+   feeds in the VDGA alone, cell A at 110 uA and each unit of B and C at 80 uA. With wire
+   resistance the first redraw split cell A's p tails 130.3 against 113.4 uA and the others'
+   91.7 against 82.2 uA. As committed, every tail lies within 0.41 % of its value with
+   capacitance only, and the two tails of a unit within 0.13 % of each other.
+
+Tail mirrors matched
+   Each unit's p reference and p tails (3 x 32 fingers of 10/0.5) form one diffusion in the order
+   (A B C C B A) x 8 by shared drain strip, and its n diode, n tails and p reference feed (4 x 4
+   fingers of 12/2) one in the order A B C D D C B A, so each device has the row's centroid.
+   Each row has a dummy at each end with its gate on the source, one source bar under an M3
+   and M4 strap with a via2 at every second pair of strips and a via3 every 2 um, and the strap's
+   row of via4 to the supply rail. The doublets end in a dummy each, tied to their common
+   source. The mirror rows sit at the far end of each row, with the doublets next to the
+   cascodes so that the input tracks stay short, and the two doublets' common-source tracks are
+   drawn equally long in each channel.
+
+Plate orientation
+   The bottom plate (metal 3) faces the driven pin because it carries 45.5 fF to the substrate in
+   the extraction (Cw between cap and vss), against 36.8 fF on the top plate together with the
+   lead's well and the bus. Moving the bottom plate's 45.5 fF from cap to the top plate in the
+   capacitance-only netlist, which stands for the plates swapped, gave the figures below (tune
+   and q2, tt). The swap lowers f0 by 1.0 % and Q by 0.4 % at the 10 MHz code and 1.1 % at the
+   top code.
+
+   .. list-table:: Plates as drawn and swapped, capacitance only, tt
+      :header-rows: 1
+
+      * - Plates
+        - f0, top code (MHz, tune)
+        - f0, bottom code (MHz, tune)
+        - Q, 10 MHz code (q2)
+        - Q, top code (q2)
+      * - as drawn
+        - 30.14
+        - 3.004
+        - 2.076
+        - 2.033
+      * - swapped
+        - 29.84
+        - 2.975
+        - 2.067
+        - 2.011
+
+Plate-to-plate capacitance in the extraction
+   Magic reports 189.4 fF between the two capacitor nets besides the four MIM devices. That is its
+   metal 4 over metal 3 coefficient (84 aF/um2 and 70.5 aF/um of edge) over the plates' own
+   area, where the MIM's dielectric lies between the plates and the kit's model already holds
+   the whole capacitance with its area and perimeter terms, so it counts 4.7 % of C twice. With
+   it removed from the capacitance-only netlist, tune at tt reads f0 31.45 MHz at the top code
+   and 3.129 MHz at the bottom code (30.14 and 3.004 with it), and q2 reads Q 2.114 and 2.145.
+   Sign-off keeps Magic's figure, which leaves f0 about 4 % low, and Q 1.8 % low at the 10 MHz
+   code and 5.5 % low at the top code.
+
+Excess phase of the drawn VDGA
+   vdga_phase now biases the lead through lead_bias with the bank's 20 uA and the typical lead
+   trim code, so the servo sets the lead's gate at every corner. On the block as committed
+   (``signoff sim signoff/vdga.toml vdga_phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``,
+   extracted, capacitance only) it reads -4.98 deg at tt, -2.00 at ss_cold, -2.89 at ss_hot, -6.06 at ff_cold and -10.79 at ff_hot, against +-0.86 deg.
