@@ -448,9 +448,11 @@ Wire resistance in the capacitor's path
    which carry the vdd and vss ports. Each mirror row's guard ring sits on its own source bar.
 
    The comparison below ran once outside CI: ``signoff extract runs/vdga_rc.toml vdga --to
-   build/extracted_rc``, the fingers merged by scripts/merge_fingers.py, and ``signoff sim``
-   of q2 with ``--samples 0`` on a copy of signoff/biquad.toml whose extracted netlist is the
-   one with wire resistance. Q and every tail current must move by 1 % at most. That holds at
+   build/extracted_rc``, the fingers merged by scripts/merge_fingers.py into
+   build/extracted_rc/vdga_merged.spice, and ``signoff sim build/biquad_rc.toml q2 --corner
+   tt,ss_cold --samples 0`` on a copy of signoff/biquad.toml whose ``extracted`` names that
+   netlist (``sed 's#^extracted = .*#extracted = "build/extracted_rc/vdga_merged.spice"#'
+   signoff/biquad.toml > build/biquad_rc.toml``). Q and every tail current must move by 1 % at most. That holds at
    tt and not at ss_cold, where on the drawing one step earlier supply resistance still took
    0.9 % at the 10 MHz code and 2.9 % at the top code (vdd and vss resistors at 1 mOhm: 1.949
    and 1.771) and the other nets a further 0.4 and 1.2 %.
