@@ -260,7 +260,9 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
      - Every extracted figure lacked wire resistance.
      - high
      - Sign-off stays capacitance only; the wiring is widened so that an RC extraction agrees.
-     - @R31_TEST@
+     - The comparison run once outside CI (design notes, wire resistance in the capacitor's path):
+       Q moves by -0.19 and -0.82 % at the 10 MHz and top codes at tt, within 1 %, and by -1.27
+       and -4.06 % at ss_cold, listed.
    * - R32
      - The floating-well check was outside CI.
      - medium
@@ -271,8 +273,10 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
    * - R33
      - The plate orientation was not shown, and a note misplaced the triode lead's well.
      - medium
-     - @R33_FIX@
-     - @R33_TEST@
+     - The swapped plates were simulated (f0 at the top code -1.0 %, Q -0.4 and -1.1 %), the note
+       on the lead's n-well corrected, and Magic's plate-to-plate capacitance (4.7 % of C, counted
+       twice) kept in sign-off, which leaves f0 about 4 % low.
+     - The recorded runs in the design notes (plate orientation, plate-to-plate capacitance).
    * - R34
      - The drawn VDGA cannot be placed in a floorplan.
      - medium
@@ -367,8 +371,12 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
    * - R49
      - A binding row rested on the missing wire resistance.
      - high
-     - @R49_FIX@
-     - @R49_TEST@
+     - Cell A's output reaches the lead on metal 5, the lead's strips have via columns and plates
+       on metals 3 and 4, a 2 um metal 4 bus meets each MIM unit's top plate, and every mirror row
+       and unit has its own supply rail on metal 5, joined only at the block's edge spines.
+     - The RC comparison at tt and ss_cold in the design notes; vdga_tails with and without wire
+       resistance (every tail within 0.41 %); q2 and q2_mismatch with the trim on the redrawn
+       block in CI. At ss_cold the comparison still misses 1 %, listed.
    * - R50
      - Trial of a trim at 27 C with an ideal R gm servo.
      - measured
