@@ -97,7 +97,7 @@ a ratio of matched currents and matched resistors that neither the supply nor th
 enters. The amplifier sees both leads' sinks as its load. A divider with equal arms, fed the
 nominal load by a p mirror, holds the replica's midpoint within 50 mV of the top plates' level,
 so the replica's sink and the leads' sinks see the same drain voltage. The servo and both level
-shifts draw @SERVO_UA@ uA.
+shifts draw 114 uA at tt and 108 to 127 uA over the corners (bench lead, schematic).
 
 lead_trim scales I_k in equal steps of 1/(40 + code) of R (2.5 % at code 0, 1.8 % at code 15).
 R at code 0 is 0.73 of R at code 15. The trim takes out the MIM corner, which the triode lead cannot
@@ -445,8 +445,8 @@ on the code strobe 355 (the two planted logic faults).
 The register goes through the stock OpenROAD flow on sky130hd (command bench flow, flow/config.mk
 and flow/constraint.sdc) at 50 MHz on a 60 um square die with a 50 um core. It has 15 flip-flops
 and 118 cells besides fill (1085 um2), routes with no DRC or antenna violation, and OpenSTA on
-the final netlist and its parasitics with a 5 % derate gives a worst slack of @SLACK_SLOW@ ns at the
-slow corner (ss, 100 C, 1.60 V) and @SLACK_FAST@ ns at the fast one (ff, -40 C, 1.95 V), both hold.
+the final netlist and its parasitics with a 5 % derate gives a worst slack of 0.286 ns at the
+slow corner (ss, 100 C, 1.60 V) and 0.104 ns at the fast one (ff, -40 C, 1.95 V), both hold.
 The SDC takes the inputs, the trim's among them, from a register on the same clock (8 ns late, 1 ns early) and keeps a loose
 output budget of 4 ns, since the code lines set static switches that settle in microseconds.
 

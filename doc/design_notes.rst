@@ -309,7 +309,11 @@ Trim codes at the ends of the range
    most 2.5 %. Since a sample held at code 0 at ss only loses Q, and the binding rows there had
    0.15 of margin, R_k is now 2.1 units, which moves every code two steps down. The error
    amplifier's pair went from 40/4 to 80/8, which took sigma(R gmC) from 3.6 to 2.4 % at tt.
-   @TRIM_NOTE@
+   On the VDGA as finally drawn the trim chooses code 4 at tt, 0 at both ss corners and 11 at
+   both ff corners, and over 30 samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. The
+   binding row q2_mismatch reads 1.943 to 2.253 over the 150 samples (signoff run
+   signoff/biquad.toml). The spread still asks for more codes than 16 steps of 2.5 % give, so
+   the trim span stays listed.
 
 Negative noise from the trim's switches
    The trim's code switches were first 1/0.5, like a logic switch, and carry only 85 to 680 nA.
@@ -324,7 +328,16 @@ Phase margin of the servo with a larger amplifier
    it is 66 to 71 deg at every corner (servo_loop).
 
 Q at the top code at ff_hot after the trim
-   @Q2TOP_NOTE@
+   Trimmed to Q = 2 at 27 C and 3.3 V, Q at the Q = 2 and top f0 codes reads 1.912 (ss_cold) to
+   2.363 (ff_hot), and 1.830 to 2.408 over 30 samples at every corner, where the triode lead
+   without a servo read 1.60 to 2.48. R gmC holds within 2.3 % of its 27 C value at every
+   corner, yet at ff Q rises with temperature and supply after the trim (4 % from 3.3 to 3.6 V
+   at 27 C, 6 % from 27 to 85 C at 3.3 V). A replica unit whose tails and mirrors have the cells'
+   own lengths tracks that rise and left every corner within 2.04 to 2.09 nominally, but its
+   narrow mirrors spread R gmC by sigma 10 % and the binding row then failed. Longer tails or
+   mirrors alone (p tails at L = 1, n mirrors at L = 4) did not track it. The three attempts are
+   recorded in runs/attempts/q2_top_1.txt to q2_top_3.txt, and q2_top and q2_top_mismatch stand
+   as out of reach on the pending list.
 
 Model
 -----
