@@ -332,7 +332,7 @@ Q at the top code at ff_hot after the trim
    2.363 (ff_hot), and 1.830 to 2.408 over 30 samples at every corner, where the triode lead
    without a servo read 1.60 to 2.48. R gmC holds within 2.3 % of its 27 C value at every
    corner, yet at ff Q rises with temperature and supply after the trim (4 % from 3.3 to 3.6 V
-   at 27 C, 6 % from 27 to 85 C at 3.3 V). A replica unit whose tails and mirrors have the cells'
+   at 27 C, 6 % from 27 to 85 C at 3.3 V, measured with R_k at two units). A replica unit whose tails and mirrors have the cells'
    own lengths tracks that rise and left every corner within 2.04 to 2.09 nominally, but its
    narrow mirrors spread R gmC by sigma 10 % and the binding row then failed. Longer tails or
    mirrors alone (p tails at L = 1, n mirrors at L = 4) did not track it. The three attempts are

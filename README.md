@@ -22,45 +22,50 @@ Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-con
 
 ## Results
 
-The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them.
+The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them. The Q rows marked trimmed run with the lead trim that the q2 bench finds at 27 C and 3.3 V for each corner's process and each sample, held at the corner's own temperature and supply, with in1 at vcm - 20, 0 and +20 mV (the worst counts). Every other row runs at the typical trim code (lead_trim_typical in benches/codes.inc).
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| BP f0, top f0 code | >= 20 MHz | 30.9 MHz | 23.7 MHz (ss_hot) | tune | met, extracted VDGAs |
-| f0 tuning ratio, Q = 1 code | >= 2.5 | 10.3 | 9.61 (ff_hot) | tune | met |
-| Q at the Q = 2 and 10 MHz codes | 1.7 to 2.3 | 1.98 | 1.84 (ss_cold), 2.17 (ff_hot) | q2 | met |
-| the same, 30 mismatch samples at every corner | 1.7 to 2.3 | 1.86 to 2.05 | 1.725 (ss_cold), 2.216 (ff_hot) | q2 | met |
-| LP DC gain | within +-1 dB | -0.25 dB | -0.61 dB (ff_hot) | lp | met |
-| BP THD, 50 mV peak, 10 MHz and Q = 1 codes | <= 2 % | 0.56 % | 0.95 % (ff_hot) | thd | met |
-| LP noise, 100 kHz to 100 MHz (from .noise) | <= 400 uV rms | 159 uV | 173 uV (ss_hot) | noise | met |
-| supply power, top codes | <= 16 mW | 14.2 mW | (tt only) | power | met |
-| three-mode fit, worst deviation | <= 1 dB | 0.27 dB | (tt only) | modes | met |
-| least f0 step over the 16 codes | >= 1 % | 4.38 % | 4.11 % (ff_hot) | sweep | met |
-| ringing after a step, top codes | <= 0.5 | 0.039 | 0.080 (ff_hot) | step | met |
-| CCVA phase margin, both loops in place | >= 60 deg | 81.3 deg | 81.0 deg (ss_cold) | ccva_loop | met |
-| start-up settling, top codes | <= 10 us | 2.87 us | 3.25 us (ss_hot) | startup | met |
-| Q at the Q = 2 and top f0 codes (project row) | 1.7 to 2.3 | 1.92 | 1.60 (ss_cold), 2.48 (ff_hot) | q2 | missed |
-| least tail current over vcm +- 0.15 V (project rows) | >= 95 % | | 97.4 % (80 uA), 96.8 % (110 uA), ss_cold | ag_window | met, schematic |
-| lead_bias replica current (project row) | >= 97 % | | 97.6 % (ss_cold) | lead | met, schematic |
-| BP f0 at typical (stretch) | >= 30 MHz | 30.9 MHz | | tune | met, extracted VDGAs |
-| LP offset sigma, 30 samples (stretch) | <= 10 mV | 2.83 mV | | offset | met |
-| model BP f0 against the transistors, 10 MHz code | <= 5 % | 1.43 % | 1.46 % (ff_cold) | model | met, model against extracted VDGAs |
+| BP f0, top f0 code | >= 20 MHz | 29.98 MHz | 22.96 MHz (ss_hot) | tune | met, extracted VDGAs |
+| f0 tuning ratio, Q = 1 code | >= 2.5 | 10.04 | 9.24 (ff_hot) | tune | met |
+| Q at the Q = 2 and 10 MHz codes, trimmed | 1.7 to 2.3 | 2.089 | 2.064 (ss_cold), 2.186 (ff_hot) | q2 | met |
+| the same, 30 mismatch samples at every corner, trimmed | 1.7 to 2.3 | 2.038 to 2.150 | 1.943 (ss_cold), 2.253 (ff_hot) | q2 | met |
+| LP DC gain | within +-1 dB | -0.24 dB | -0.60 dB (ff_hot) | lp | met |
+| BP THD, 50 mV peak, 10 MHz and Q = 1 codes | <= 2 % | 0.62 % | 0.96 % (ff_hot) | thd | met |
+| LP noise, 100 kHz to 100 MHz (from .noise) | <= 400 uV rms | 159 uV | 172 uV (ss_hot) | noise | met |
+| supply power, top codes | <= 16 mW | 14.41 mW | (tt only) | power | met |
+| three-mode fit, worst deviation | <= 1 dB | 0.25 dB | (tt only) | modes | met |
+| least f0 step over the 16 codes | >= 1 % | 4.35 % | 3.90 % (ff_hot) | sweep | met |
+| ringing after a step, top codes | <= 0.5 | 0.041 | 0.084 (ff_hot) | step | met |
+| CCVA phase margin, both loops in place | >= 60 deg | 82.0 deg | 81.7 deg (ss_cold) | ccva_loop | met |
+| start-up settling, top codes | <= 10 us | 6.07 us | 6.64 us (ss_hot) | startup | met |
+| model BP f0 against the transistors, 10 MHz code | <= 5 % | 1.49 % | 1.71 % (ff_cold) | model | met, model against extracted VDGAs |
 | failures of the code register's bench | 0 | 0 | (one run) | logic | met, RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | (one run) | logic | met, RTL in Icarus |
 | routing DRC and antenna violations of the code register | 0 | 0 | (one run) | flow | met, OpenROAD flow |
-| worst slack, slow and fast corners, 5 % derate | >= 0 ns | | 0.226 ns (slow), 0.106 ns (fast) | flow | met, OpenSTA on the final netlist |
+| worst slack, slow and fast corners, 5 % derate | >= 0 ns | | 0.286 ns (slow), 0.104 ns (fast) | flow | met, OpenSTA on the final netlist |
+| Q at the Q = 2 and top f0 codes, trimmed (project row) | 1.7 to 2.3 | 2.053 | 1.912 (ss_cold), 2.363 (ff_hot) | q2 | missed at ff_hot, out of reach |
+| the same, 30 mismatch samples at every corner (project row) | 1.7 to 2.3 | 1.979 to 2.078 | 1.830 (ss_cold), 2.408 (ff_hot) | q2 | missed at ff_hot, out of reach |
+| R gmC against its own 27 C value (project row) | within +-3 % | 0 % | +2.32 % (ss_hot), -1.16 % (ff_cold) | lead | met, schematic |
+| lead servo's phase margin, in place (project row) | >= 60 deg | 66.4 deg | 66.3 deg (ss_hot) | servo_loop | met |
+| lead servo and both level shifts (project row) | <= 150 uA | 114 uA | 127 uA (ff_cold) | lead | met, schematic |
+| least tail current over vcm +- 0.15 V (project rows) | >= 95 % | | 97.4 % (80 uA), 96.7 % (cell A, 110 uA), ss_cold | ag_window | met, schematic |
+| BP f0 at typical (stretch) | >= 30 MHz | 29.98 MHz | | tune | missed by 0.07 %, extracted VDGAs |
+| LP offset sigma, 30 samples (stretch) | <= 10 mV | 3.15 mV | | offset | met |
 
-The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches 16 ports and every device, and the layout fault is caught. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner but ss_cold (-3.9 deg at tt, -9.8 deg at ff_hot). The run ends SIGNOFF OPEN.
+The trim codes that the search chose are 4 at tt, 0 at both ss corners and 11 at both ff corners, and over the samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. The run took 12 min 9 s on 8 cores and ends SIGNOFF OPEN. The q2 bench (trim search and three in1 levels at 155 points) takes about two thirds of its simulation time, some 2,980 of 4,590 CPU seconds as its run folders' file times give them.
 
-The one missed row of the filter is the project's own: Q at the Q = 2 code drifts over the corners at the top f0 code, because the lags scale with 1/C and follow the MIM corner, which the triode lead does not, and the triode lead tracks the cells' gm over temperature only in part. At the 10 MHz code, which the specification binds, the same residual is a third as large. signoff/pending lists all of these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis and the crossings of the operating ranges.
+The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches, and both layout faults are caught, the triode lead's gate on z by LVS and the deep n-wells' taps left out by the layout check that CI runs. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner (-4.3 deg at tt, -10.4 deg at ff_hot). The drawn block covers 71,523 um2. A comparison with wire resistance extracted, run once outside CI, moves Q by at most 0.82 % at tt and by up to 4.1 % at ss_cold (design notes), and every extracted tail current by at most 0.41 %.
+
+The missed rows are the project's own: Q at the Q = 2 and top f0 codes rises at ff with temperature and supply after the trim at 27 C, while R gmC holds within 2.3 % of its 27 C value, so at ff_hot it reads 2.36. Three attempts on the trimmed lead are recorded (runs/attempts). signoff/pending lists these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis.
 
 ![LP, BP and HP at tt](doc/modes_tt.png)
 
-The Python model (jamb_biquad/model.py) solves the two-integrator loop from block parameters with every loop-phase term: gm of each cell against its code current, the z and w admittances of the drawn VDGAs, the triode lead's resistance and each cell's own phase. Its command bench, model, simulates the blocks at each corner on the same netlists and compares the model with the whole filter (extracted VDGAs) at the 10 MHz code, in the CI run: f0 within 1.5 %, Q within 3.8 % and noise within 8 % at every corner. `make sweep` runs all 128 codes under mismatch at tt, ss_cold and ff_hot (runs/sweep/results.txt): every loop pole of every code and draw lies in the left half-plane, the yield of Q at the Q = 2 and 10 MHz codes is 100 % at tt, 99.9 % at ss_cold and 90.8 % at ff_hot, where the model reads Q 3.7 % above the transistors, and the model's Q at the Q = 2 code stays within 7.2 % of the transistors over the 16 f0 codes.
+The Python model (jamb_biquad/model.py) solves the two-integrator loop from block parameters with every loop-phase term: gm of each cell against its code current, the z and w admittances of the drawn VDGAs, the triode lead's resistance as the servo sets it and each cell's own phase. Its command bench, model, first finds the trim code as the q2 bench does, then simulates the blocks at each corner on the same netlists and compares the model with the whole filter (extracted VDGAs) at the 10 MHz code, in the CI run: f0 within 1.71 %, Q within -1.7 to +1.7 % and noise 4.6 to 8.6 % high at every corner. `make sweep` runs all 128 codes under mismatch at tt, ss_cold and ff_hot, each corner trimmed (runs/sweep/results.txt): every loop pole of every code and draw lies in the left half-plane, the model's yield of Q at the Q = 2 and 10 MHz codes is 100 % at every one of the three corners, the model's sigma of Q there matches the transistors' samples of the same seeds (0.028 against 0.029 at tt), and over the 16 f0 codes the transistors' Q at the Q = 2 code spans 2.006 to 2.105 at tt and 2.120 to 2.295 at ff_hot.
 
 ![model against transistors over the f0 codes](doc/model_sweep.png)
 
-The code register (rtl/biquad_ctrl.sv) goes through the stock OpenROAD flow on sky130hd in the command bench flow, on a 60 um square die with a 50 um core. It has 11 flip-flops and 99 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on the final netlist and its parasitics, with a 5 % derate, gives a worst slack of 0.226 ns at the slow corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both of them hold.
+The code register (rtl/biquad_ctrl.sv) holds the f0 and Q codes and, on its own strobe, the lead trim. It goes through the stock OpenROAD flow on sky130hd in the command bench flow, on a 60 um square die with a 50 um core. It has 15 flip-flops and 118 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on the final netlist and its parasitics, with a 5 % derate, gives a worst slack of 0.286 ns at the slow corner (ss, 100 C, 1.60 V) and 0.104 ns at the fast one (ff, -40 C, 1.95 V), both of them hold.
 
 ## Use
 
