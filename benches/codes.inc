@@ -4,7 +4,7 @@
 .param f0_10mhz = 3
 .param q1 = 3
 .param q2 = 7
-.param lead_trim_typical = 6
+.param lead_trim_typical = 4
 .param lead_trim = {lead_trim_typical}
 
 * extra-unit lines of each Q code: kh raises gmH (q above 3), kl raises gmL (q below 3)

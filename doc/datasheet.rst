@@ -469,86 +469,86 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - Source
    * - f0_top, BP f0 at the top f0 code, Q = 1 code (tune)
      - >= 20 MHz
-     - 30.91 MHz
-     - 23.73 MHz (ss_hot)
+     - 29.98 MHz
+     - 22.96 MHz (ss_hot)
      - met
      - extracted
    * - tuning_ratio, top over bottom f0 code (tune)
      - >= 2.5
-     - 10.25
-     - 9.61 (ff_hot)
+     - 10.04
+     - 9.24 (ff_hot)
      - met
      - extracted
-   * - q2, Q at the Q = 2 and 10 MHz codes, in2 through 20 Ohm (q2)
+   * - q2, Q at the Q = 2 and 10 MHz codes, in2 through 20 Ohm, trimmed, worst in1 level (q2)
      - 1.7 to 2.3
-     - 1.984
-     - 1.842 (ss_cold), 2.169 (ff_hot)
+     - 2.089
+     - 2.064 (ss_cold), 2.186 (ff_hot)
      - met
      - extracted
    * - q2_mismatch, the same over 30 samples at each corner (q2)
      - 1.7 to 2.3
-     - 1.864 to 2.046
-     - 1.725 (ss_cold), 2.216 (ff_hot)
+     - 2.038 to 2.150
+     - 1.943 (ss_cold), 2.253 (ff_hot)
      - met
      - extracted, 150 samples
    * - lp_gain, LP DC gain in1 to out (lp)
      - +-1 dB
-     - -0.25 dB
-     - -0.61 dB (ff_hot)
+     - -0.24 dB
+     - -0.60 dB (ff_hot)
      - met
      - extracted
    * - thd, BP THD of a 50 mV peak tone at the centre (thd)
      - <= 2 %
-     - 0.56 %
-     - 0.95 % (ff_hot)
+     - 0.62 %
+     - 0.96 % (ff_hot)
      - met
      - extracted
    * - noise, LP output noise 100 kHz to 100 MHz (noise)
      - <= 400 uV rms
      - 159 uV
-     - 173 uV (ss_hot)
+     - 172 uV (ss_hot)
      - met
      - extracted, .noise
    * - power, top f0 code and q = 7 (power)
      - <= 16 mW
-     - 14.17 mW
+     - 14.41 mW
      - tt only
      - met
      - extracted
    * - function_typical, LP, BP and HP against one fitted biquad (modes)
      - <= 1 dB
-     - 0.27 dB
+     - 0.25 dB
      - tt only
      - met
      - extracted
    * - function_corners, least f0 step over the 16 codes (sweep)
      - >= 1 %
-     - 4.38 %
-     - 4.11 % (ff_hot)
+     - 4.35 %
+     - 3.90 % (ff_hot)
      - met
      - extracted
    * - stability, decay of successive extremes after a step (step)
      - <= 0.5
-     - 0.039
-     - 0.080 (ff_hot)
+     - 0.041
+     - 0.084 (ff_hot)
      - met
      - extracted
    * - ccva_stability, phase margin of both CCVA loops in place (ccva_loop)
      - >= 60 deg
-     - 81.3 deg
-     - 81.0 deg (ss_cold)
+     - 82.0 deg
+     - 81.7 deg (ss_cold)
      - met
      - extracted
    * - startup, settling from a supply ramp (startup)
      - <= 10 us
-     - 2.87 us
-     - 3.25 us (ss_hot)
+     - 6.07 us
+     - 6.64 us (ss_hot)
      - met
      - extracted
    * - model_agreement, model BP f0 against the transistors, 10 MHz code (model)
      - <= 5 %
-     - 1.43 %
-     - 1.46 % (ff_cold)
+     - 1.49 %
+     - 1.71 % (ff_cold)
      - met
      - model against extracted
    * - logic_bench, failures of the code register's bench (logic)
@@ -571,60 +571,78 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - OpenROAD flow
    * - slack_slow, worst setup or hold slack, ss 100 C 1.60 V, 5 % derate (flow)
      - >= 0 ns
-     - 0.226 ns
+     - 0.286 ns
      - one run
      - met
      - OpenSTA, final netlist
    * - slack_fast, worst setup or hold slack, ff -40 C 1.95 V, 5 % derate (flow)
      - >= 0 ns
-     - 0.106 ns
+     - 0.104 ns
      - one run
      - met
      - OpenSTA, final netlist
-   * - q2_top, Q at the Q = 2 and top f0 codes (q2, project row)
+   * - q2_top, Q at the Q = 2 and top f0 codes, trimmed (q2, project row)
      - 1.7 to 2.3
-     - 1.922
-     - 1.598 (ss_cold), 2.482 (ff_hot)
-     - missed
+     - 2.053
+     - 1.912 (ss_cold), 2.363 (ff_hot)
+     - missed, out of reach
      - extracted
+   * - q2_top_mismatch, the same over 30 samples at each corner (q2, project row)
+     - 1.7 to 2.3
+     - 1.979 to 2.078
+     - 1.830 (ss_cold), 2.408 (ff_hot)
+     - missed, out of reach
+     - extracted, 150 samples
+   * - lead_tracking, R gmC against its own 27 C value (lead, project row)
+     - +-3 %
+     - 0 %
+     - +2.32 % (ss_hot), -1.16 % (ff_cold)
+     - met
+     - schematic
+   * - servo_stability, phase margin of the lead servo in place (servo_loop, project row)
+     - >= 60 deg
+     - 66.4 deg
+     - 66.3 deg (ss_hot)
+     - met
+     - extracted VDGAs, servo schematic
+   * - servo_current, servo and both level shifts (lead, project row)
+     - <= 150 uA
+     - 114 uA
+     - 127 uA (ff_cold)
+     - met
+     - schematic
    * - window_unit, least tail current at 80 uA over vcm +- 0.15 V (ag_window, project row)
      - >= 95 %
      - ss_cold only
      - 97.4 % (ss_cold)
      - met
      - schematic
-   * - window_top, the same for cell A at 110 uA (ag_window, project row)
+   * - window_top, the same for cell A (ag_cell_a) at 110 uA (ag_window, project row)
      - >= 95 %
      - ss_cold only
-     - 96.8 % (ss_cold)
-     - met
-     - schematic
-   * - lead_replica, replica current of lead_bias (lead, project row)
-     - >= 97 %
-     - ss_cold only
-     - 97.6 % (ss_cold)
+     - 96.7 % (ss_cold)
      - met
      - schematic
    * - f0_top_30, BP f0 at the top code at typical (tune, stretch)
      - >= 30 MHz
-     - 30.91 MHz
+     - 29.98 MHz
+     - tt only
+     - missed by 0.07 %
+     - extracted
+   * - offset_sigma, LP output offset over 30 samples (offset, stretch)
+     - <= 10 mV
+     - 3.15 mV
      - tt only
      - met
      - extracted
-   * - offset_sigma, LP output offset over 30 samples (offset, stretch)
-     - sigma <= 10 mV
-     - 2.83 mV
-     - 
-     - met
-     - extracted
 
-q2_top is missed at ss_cold and ff_hot and stays on the pending list with three recorded
-attempts. The lags that the triode lead cancels scale with 1/C and follow the MIM corner, which
-the triode lead does not, and the triode lead tracks the cells' gm over temperature only in part.
-At the 10 MHz code, which the specification binds, the same residual is a third as large. The
-drawn VDGA's own row (excess_phase_top in signoff/vdga.toml, the integrator's excess phase at the
-top f0 code against +-0.86 deg) misses for the same reason, -3.9 deg at tt and -9.8 deg at
-ff_hot.
+q2_top and q2_top_mismatch are missed at ff_hot and stay on the pending list as out of reach,
+with three recorded attempts on the trimmed lead. Trimmed to Q = 2 at 27 C and 3.3 V, Q at the
+top f0 code rises at ff with temperature and supply, while R gmC holds within 2.3 % of its 27 C
+value at every corner. At the 10 MHz code, which the specification binds, the same rise takes Q
+to 2.186 nominally and 2.253 at worst over 150 samples. The drawn VDGA's own row (excess_phase_top
+in signoff/vdga.toml, the integrator's excess phase at the top f0 code against +-0.86 deg)
+misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
 
 .. list-table:: The filter at every corner (extracted)
    :header-rows: 1
@@ -638,127 +656,163 @@ ff_hot.
      - ff_hot
    * - BP f0, top code, Q = 1 (MHz)
      - tune
-     - 30.91
-     - 33.34
-     - 23.73
-     - 42.70
-     - 27.70
+     - 29.98
+     - 32.51
+     - 22.96
+     - 41.42
+     - 26.25
    * - tuning ratio, top over bottom code
      - tune
-     - 10.25
-     - 9.99
-     - 10.24
-     - 10.30
-     - 9.61
-   * - Q, Q = 2 and 10 MHz codes
+     - 10.04
+     - 9.85
+     - 10.00
+     - 10.10
+     - 9.24
+   * - lead trim code found at 27 C and 3.3 V
      - q2
-     - 1.984
-     - 1.842
-     - 1.940
-     - 2.014
-     - 2.169
+     - 4
+     - 0
+     - 0
+     - 11
+     - 11
+   * - Q, Q = 2 and 10 MHz codes, worst in1 level
+     - q2
+     - 2.089
+     - 2.064
+     - 2.069
+     - 2.112
+     - 2.186
    * - Q, 30 samples, least and greatest
      - q2
-     - 1.864, 2.046
-     - 1.725, 1.915
-     - 1.844, 1.988
-     - 1.862, 2.102
-     - 2.029, 2.216
-   * - Q, Q = 2 and top f0 codes
+     - 2.038, 2.150
+     - 1.943, 2.162
+     - 1.985, 2.119
+     - 2.058, 2.212
+     - 2.123, 2.253
+   * - trim codes over the 30 samples
      - q2
-     - 1.922
-     - 1.598
-     - 1.807
-     - 2.028
-     - 2.482
+     - 2 to 9
+     - 0 to 4
+     - 0 to 4
+     - 8 to 15
+     - 8 to 15
+   * - Q, Q = 2 and top f0 codes, worst in1 level
+     - q2
+     - 2.053
+     - 1.912
+     - 1.982
+     - 2.082
+     - 2.363
+   * - Q, top f0 code, 30 samples, least and greatest
+     - q2
+     - 1.979, 2.078
+     - 1.830, 1.955
+     - 1.908, 2.045
+     - 2.066, 2.160
+     - 2.319, 2.408
+   * - BP f0 at the top code with the chosen trim, Q = 2 (MHz)
+     - q2
+     - 29.44
+     - 32.00
+     - 22.65
+     - 40.73
+     - 26.03
    * - vcm ripple at the BP centre (% of w2)
      - q2
-     - 3.17
-     - 2.85
-     - 2.73
-     - 3.72
-     - 3.23
+     - 3.29
+     - 2.94
+     - 2.81
+     - 3.84
+     - 3.32
    * - LP DC gain (dB)
      - lp
-     - -0.246
-     - -0.262
-     - -0.318
-     - -0.212
-     - -0.607
+     - -0.243
+     - -0.260
+     - -0.315
+     - -0.209
+     - -0.604
    * - buffer gain (dB)
      - lp
      - -0.212
-     - -0.224
-     - -0.277
+     - -0.225
+     - -0.278
      - -0.182
      - -0.227
    * - buffer sink margin at out's lowest (mV)
      - lp
-     - 271
-     - 67
-     - 58
-     - 486
-     - 491
+     - 270
+     - 66
+     - 57
+     - 485
+     - 490
    * - BP THD, 50 mV peak (%)
      - thd
-     - 0.56
-     - 0.71
      - 0.62
+     - 0.78
      - 0.68
-     - 0.95
+     - 0.72
+     - 0.96
    * - LP noise, 100 kHz to 100 MHz (uV rms)
      - noise
      - 159
-     - 131
-     - 173
-     - 139
+     - 132
+     - 172
+     - 140
      - 170
    * - least f0 step (%)
      - sweep
-     - 4.38
-     - 4.37
-     - 4.31
-     - 4.38
-     - 4.11
+     - 4.35
+     - 4.35
+     - 4.19
+     - 4.28
+     - 3.90
    * - step decay, fifth over first extreme
      - step
-     - 0.039
-     - 0.017
+     - 0.041
      - 0.027
-     - 0.052
-     - 0.080
+     - 0.026
+     - 0.067
+     - 0.084
    * - CCVA phase margin, worse loop (deg)
      - ccva_loop
-     - 81.3
-     - 81.0
-     - 81.4
-     - 81.1
-     - 83.2
+     - 82.0
+     - 81.7
+     - 82.1
+     - 81.9
+     - 83.8
+   * - lead servo phase margin (deg)
+     - servo_loop
+     - 66.4
+     - 70.5
+     - 66.2
+     - 67.1
+     - 71.2
    * - start-up settling (us)
      - startup
-     - 2.87
-     - 2.87
-     - 3.25
-     - 2.54
-     - 2.81
+     - 6.07
+     - 5.74
+     - 6.64
+     - 5.40
+     - 5.25
    * - model BP f0 error, worse of Q = 1 and Q = 2 codes (%)
      - model
-     - 1.43
-     - 1.19
-     - 1.35
-     - 1.46
-     - 0.33
+     - 1.49
+     - 1.34
+     - 1.27
+     - 1.71
+     - 0.27
 
-At tt the worst deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.27 dB
-at the 10 MHz and Q = 1 codes (fitted f0 10.52 MHz and Q 1.10). The fit lets each mode keep its
-own passband gain: 0.96 (LP), 0.90 (BP at its centre) and 0.81 (HP). BP and HP lose more than LP
-because the z-node capacitance (about 0.44 pF of cell B inputs, the triode lead's junctions and
-the drawn wiring, bench model) divides the signal that enters through the capacitors. Above
-70 MHz the LP stopband rises to about -23 dB at 300 MHz through feedthrough. The LP output offset
-from mid-rail has a sigma of 2.83 mV over 30 samples, and its mean of about -0.9 V is the
-buffer's level shift. Both CCVA loops are probed in place, VDGA1's at q = 0 and VDGA2's at q = 7.
-The noise figure is the integral of the .noise spectrum at out, with every device's term checked
-to be positive, since ngspice has no noise in a transient run.
+At tt the worst deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.25 dB
+at the 10 MHz and Q = 1 codes (fitted f0 10.39 MHz and Q 1.11). The fit lets each mode keep its
+own passband gain: 0.96 (LP), 0.90 (BP at its centre) and 0.80 (HP). BP and HP lose more than LP
+because the z-node capacitance (cell B inputs, the triode lead's junctions, the level shift's
+sense and the drawn wiring) divides the signal that enters through the capacitors. The LP output
+offset from mid-rail has a sigma of 3.15 mV over 30 samples. Both CCVA loops are probed in place,
+VDGA1's at q = 0 and VDGA2's at q = 7, and the lead servo's loop across its own metal link. The
+noise figure is the integral of the .noise spectrum at out, with every device's term checked to
+be positive, since ngspice has no noise in a transient run. The other benches run at the typical
+trim code (4 would be tt's own, lead_trim_typical is 6), and the q2 bench prints f0 at the top
+code with the trim it chose, 29.44 MHz at tt against 29.98 MHz in tune at the Q = 1 code.
 
 Model
 -----

@@ -5,5 +5,5 @@ package biquad_codes;
   localparam logic [3:0] KH_RESET = 4'd0;
   localparam logic [3:0] KL_RESET = 4'd0;
   // the typical lead trim (lead_trim_typical)
-  localparam logic [3:0] LEAD_TRIM_RESET = 4'd6;
+  localparam logic [3:0] LEAD_TRIM_RESET = 4'd4;
 endpackage
