@@ -652,9 +652,12 @@ proc ag_unit {prefix x0 y0 sizes nets side ports} {
     set link_vdd [expr {$ptop + 5.0}]
     set link_vss [expr {$ptop - 8.8}]
     set linkmap {}
+    # The n channel's vss track holds only guard rings, and it stays off the link: it reaches vss
+    # through the substrate and the mirror row's ring, so the p dump cascode's current, which the
+    # link carries, has no path into the substrate.
     foreach net $links lx $linkx {
         set ys {}
-        if {[dict exists $ntracks $net]} {lappend ys [dict get $ntracks $net]}
+        if {[dict exists $ntracks $net] && $net ne $vss} {lappend ys [dict get $ntracks $net]}
         if {[dict exists $ptracks $net]} {lappend ys [dict get $ptracks $net]}
         foreach y $ys {
             via2 $lx $y

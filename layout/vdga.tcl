@@ -258,10 +258,21 @@ hwire m4 $bus_c1 $bus1_x0 [expr {$sx + 1.2}] 2.0
 label_at m4 [expr {$bus1_x0 + 0.3}] $bus_c1 cap
 
 # lead row channel, reaching back over the trunks
-foreach net {z w vdd vss} {
+foreach net {z w vdd} {
     via2 [dict get $trunks $net] [dict get $mtracks $net]
     track_note [dict get $mtracks $net] [dict get $trunks $net]
 }
+
+# The lead block's vss track (shift sink and guard rings) drops to cell A's mirror rail just
+# left of the block rather than to the trunk, which carries the dump cascodes' currents.
+set x_vss [expr {$col_r - 0.4}]
+set y_vss [dict get $mtracks vss]
+set y_rail [lindex [dict get $ua rails] 1]
+via2 $x_vss $y_vss
+track_note $y_vss $x_vss
+vwire m3 $x_vss [expr {$y_rail - 0.19}] [expr {$y_vss + 0.17}] 0.34
+via3 $x_vss $y_rail
+via4 $x_vss $y_rail
 channel $mtracks {w lg z shift}
 
 # Cell A's output goes on M5 from its link straight to the triode lead's z plate and stays off
@@ -285,7 +296,7 @@ foreach stub $stubs {
     hwire m4 $y $lx $tx 0.3
     dict lappend trunk_span $net $y
 }
-foreach net {z w vdd vss} {
+foreach net {z w vdd} {
     dict lappend trunk_span $net [dict get $mtracks $net]
 }
 dict for {net x} $trunks {
