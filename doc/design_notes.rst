@@ -447,15 +447,23 @@ Wire resistance in the capacitor's path
    3 um M5 rails over the channels, and the two meet only at 8 um spines on the block's edges,
    which carry the vdd and vss ports. Each mirror row's guard ring sits on its own source bar.
 
+   At ss_cold, vss alone still mattered: with its resistors at 1 mOhm Q read 1.950 and 1.773
+   against 1.933 and 1.725 with every resistor (vdd alone at 1 mOhm: 1.934 and 1.729). The
+   extraction joins every guard ring of the substrate in one node, so the rings of the n
+   cascodes and of the lead block, on tracks tied to the links and the trunk, let the p dump
+   cascodes' current into the substrate and out through the mirror rows' rings. Those tracks
+   now hold only guard rings and reach vss through the substrate, and the lead block's vss
+   track drops to cell A's mirror rail. The change in Q at ss_cold went from -1.27 and -4.06 %
+   to the figures below.
+
    The comparison below ran once outside CI: ``signoff extract runs/vdga_rc.toml vdga --to
    build/extracted_rc``, the fingers merged by scripts/merge_fingers.py into
    build/extracted_rc/vdga_merged.spice, and ``signoff sim build/biquad_rc.toml q2 --corner
    tt,ss_cold --samples 0`` on a copy of signoff/biquad.toml whose ``extracted`` names that
    netlist (``sed 's#^extracted = .*#extracted = "build/extracted_rc/vdga_merged.spice"#'
-   signoff/biquad.toml > build/biquad_rc.toml``). Q and every tail current must move by 1 % at most. That holds at
-   tt and not at ss_cold, where on the drawing one step earlier supply resistance still took
-   0.9 % at the 10 MHz code and 2.9 % at the top code (vdd and vss resistors at 1 mOhm: 1.949
-   and 1.771) and the other nets a further 0.4 and 1.2 %.
+   signoff/biquad.toml > build/biquad_rc.toml``). Q and every tail current must move by 1 % at
+   most. That holds at tt, and at ss_cold for Q at the 10 MHz code, but Q at the top code still
+   moves by 3.4 % at ss_cold.
 
    .. list-table:: Q with capacitance only and with wire resistance, drawn VDGA as committed
       :header-rows: 1
@@ -468,26 +476,26 @@ Wire resistance in the capacitor's path
         - with wire R
         - change
       * - tt
+        - 2.075
         - 2.076
-        - 2.072
-        - -0.19 %
+        - +0.05 %
         - 2.033
-        - 2.017
-        - -0.82 %
+        - 2.026
+        - -0.33 %
       * - ss_cold
         - 1.958
-        - 1.933
-        - -1.27 %
-        - 1.798
-        - 1.725
-        - -4.06 %
+        - 1.940
+        - -0.94 %
+        - 1.797
+        - 1.736
+        - -3.44 %
 
    The bench vdga_tails (``signoff sim signoff/vdga.toml vdga_tails --corner tt`` and the same
    on runs/vdga_rc.toml) prints the drain current of every unit's reference, tails and mirror
    feeds in the VDGA alone, cell A at 110 uA and each unit of B and C at 80 uA. With wire
    resistance the first redraw split cell A's p tails 130.3 against 113.4 uA and the others'
    91.7 against 82.2 uA. As committed, every tail lies within 0.41 % of its value with
-   capacitance only, and the two tails of a unit within 0.13 % of each other.
+   capacitance only, and the two tails of a unit within 0.12 % of each other.
 
 Tail mirrors matched
    Each unit's p reference and p tails (3 x 32 fingers of 10/0.5) form one diffusion in the order
@@ -519,13 +527,13 @@ Plate orientation
       * - as drawn
         - 30.14
         - 3.004
-        - 2.076
+        - 2.075
         - 2.033
       * - swapped
         - 29.84
         - 2.975
         - 2.067
-        - 2.011
+        - 2.010
 
 Plate-to-plate capacitance in the extraction
    Magic reports 189.4 fF between the two capacitor nets besides the four MIM devices. That is its
@@ -533,7 +541,7 @@ Plate-to-plate capacitance in the extraction
    area, where the MIM's dielectric lies between the plates and the kit's model already holds
    the whole capacitance with its area and perimeter terms, so it counts 4.7 % of C twice. With
    it removed from the capacitance-only netlist, tune at tt reads f0 31.45 MHz at the top code
-   and 3.129 MHz at the bottom code (30.14 and 3.004 with it), and q2 reads Q 2.114 and 2.145.
+   and 3.129 MHz at the bottom code (30.14 and 3.004 with it), and q2 reads Q 2.114 and 2.144.
    Sign-off keeps Magic's figure, which leaves f0 about 4 % low, and Q 1.8 % low at the 10 MHz
    code and 5.5 % low at the top code.
 
@@ -541,4 +549,6 @@ Excess phase of the drawn VDGA
    vdga_phase now biases the lead through lead_bias with the bank's 20 uA and the typical lead
    trim code, so the servo sets the lead's gate at every corner. On the block as committed
    (``signoff sim signoff/vdga.toml vdga_phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``,
-   extracted, capacitance only) it reads -4.98 deg at tt, -2.00 at ss_cold, -2.89 at ss_hot, -6.06 at ff_cold and -10.79 at ff_hot, against +-0.86 deg.
+   extracted, capacitance only) it reads -4.98 deg at tt, -1.99 at ss_cold, -2.88 at ss_hot,
+   -6.05 at ff_cold and -10.79 at ff_hot, against +-0.86 deg, so the row stays missed at every
+   corner.
