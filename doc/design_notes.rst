@@ -506,7 +506,10 @@ Tail mirrors matched
    row of via4 to the supply rail. The doublets end in a dummy each, tied to their common
    source. The mirror rows sit at the far end of each row, with the doublets next to the
    cascodes so that the input tracks stay short, and the two doublets' common-source tracks are
-   drawn equally long in each channel.
+   drawn equally long in each channel. The common sources still differ, 50.8 against 68.1 fF on
+   the n side and 119.0 against 103.3 fF on the p side in cell A (wiring and wells, capacitance
+   only), because snb also reaches the gates of the p cascodes and spa those of the n cascodes,
+   each through the other channel.
 
 Plate orientation
    The bottom plate (metal 3) faces the driven pin because it carries 45.5 fF to the substrate in
