@@ -9,7 +9,7 @@ ag_cascodes: cell A's cascodes in the filter at the top f0 and Q = 2 codes, and 
 .param f0_code = {f0_top} q_code = {q2}
 
 cadc out 0 1p
-xdut in1 in2 in3 out vcm iref f0_code0 f0_code1 f0_code2 f0_code3 qh0 qh1 qh2 qh3 ql0 ql1 ql2 ql3 vdd 0 biquad
+xdut in1 in2 in3 out vcm iref f0_code0 f0_code1 f0_code2 f0_code3 qh0 qh1 qh2 qh3 ql0 ql1 ql2 ql3 lt0 lt1 lt2 lt3 vdd 0 biquad
 
 * ag_cell_a alone at the top code's current, inputs at mid-rail, output held at mid-rail plus vshift
 vcella ina 0 {vdd / 2}
