@@ -261,8 +261,8 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
      - high
      - Sign-off stays capacitance only; the wiring is widened so that an RC extraction agrees.
      - The comparison run once outside CI (design notes, wire resistance in the capacitor's path):
-       Q moves by -0.19 and -0.82 % at the 10 MHz and top codes at tt, within 1 %, and by -1.27
-       and -4.06 % at ss_cold, listed.
+       Q moves by +0.05 and -0.33 % at the 10 MHz and top codes at tt, within 1 %, and by -0.94
+       and -3.44 % at ss_cold, where the top code misses 1 %, listed.
    * - R32
      - The floating-well check was outside CI.
      - medium
@@ -376,7 +376,7 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
        and unit has its own supply rail on metal 5, joined only at the block's edge spines.
      - The RC comparison at tt and ss_cold in the design notes; vdga_tails with and without wire
        resistance (every tail within 0.41 %); q2 and q2_mismatch with the trim on the redrawn
-       block in CI. At ss_cold the comparison still misses 1 %, listed.
+       block in CI. At ss_cold the top code still misses 1 %, listed.
    * - R50
      - Trial of a trim at 27 C with an ideal R gm servo.
      - measured

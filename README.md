@@ -22,7 +22,7 @@ Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-con
 
 ## Results
 
-The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them. The Q rows marked trimmed run with the lead trim that the q2 bench finds at 27 C and 3.3 V for each corner's process and each sample, held at the corner's own temperature and supply, with in1 at vcm - 20, 0 and +20 mV (the worst counts). Every other row runs at the typical trim code (lead_trim_typical in benches/codes.inc).
+The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them. The Q rows marked trimmed run with the lead trim that the q2 bench finds at 27 C and 3.3 V for each corner's process and each sample, held at the corner's own temperature and supply, with in1 at vcm - 20, 0 and +20 mV (the worst counts). Every other row runs at the typical trim code, 4, the code that tt trims to (lead_trim_typical in benches/codes.inc).
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/biquad.toml` (the run that CI m
 
 The trim codes that the search chose are 4 at tt, 0 at both ss corners and 11 at both ff corners, and over the samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. The run took 12 min 9 s on 8 cores and ends SIGNOFF OPEN. The q2 bench (trim search and three in1 levels at 155 points) takes about two thirds of its simulation time, some 2,980 of 4,590 CPU seconds as its run folders' file times give them.
 
-The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches, and both layout faults are caught, the triode lead's gate on z by LVS and the deep n-wells' taps left out by the layout check that CI runs. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner (-4.3 deg at tt, -10.4 deg at ff_hot). The drawn block covers 71,523 um2. A comparison with wire resistance extracted, run once outside CI, moves Q by at most 0.82 % at tt and by up to 4.1 % at ss_cold (design notes), and every extracted tail current by at most 0.41 %.
+The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches, and both layout faults are caught, the triode lead's gate on z by LVS and the deep n-wells' taps left out by the layout check that CI runs. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner (-4.3 deg at tt, -10.4 deg at ff_hot). The drawn block covers 71,523 um2. A comparison with wire resistance extracted, run once outside CI, moves Q by at most 0.33 % at tt and by 0.94 % (10 MHz code) and 3.44 % (top code) at ss_cold (design notes), and every extracted tail current by at most 0.41 %.
 
 The missed rows are the project's own: Q at the Q = 2 and top f0 codes rises at ff with temperature and supply after the trim at 27 C, while R gmC holds within 2.3 % of its 27 C value, so at ff_hot it reads 2.36. Three attempts on the trimmed lead are recorded (runs/attempts). signoff/pending lists these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis.
 
