@@ -116,9 +116,9 @@ Setting the trim
 Source impedance
    The source that drives in2 or in3 is in series with C, so its resistance adds lead phase. With
    the trim found through 20 Ohm and held, a 0 Ohm source raises Q at the Q = 2 code by 1.1 % at
-   the 10 MHz code (2.053 to 2.075) and by 2.8 % at the top code (2.011 to 2.068). These figures
+   the 10 MHz code (2.052 to 2.074) and by 2.8 % at the top code (2.013 to 2.070). These figures
    are from ``signoff sim`` of the plain BP deck benches/q2.sp at tt with ``--at source_ohm=0.001,20``
-   and lead_trim 6, on the extracted VDGAs.
+   and lead_trim 4, the code tt trims to, on the extracted VDGAs.
 
 The lag that the triode lead cancels is budgeted by its parts at the 10 MHz code (ccva_w, ag_phase, block
 benches on the schematic). The w nodes lag by 0.050 and 0.061 rad, and each integrator's cells A
@@ -430,7 +430,7 @@ reset.
      - decode of q_in, 6, 3, 2, 0, 0, 0, 0, 0 for q = 0 to 7
    * - lead_trim
      - 4
-     - 6
+     - 4
      - the servo's reference in 16 equal steps, typical code lead_trim_typical
 
 The reset values are the 10 MHz and Q = 1 codes and the typical trim, a stable filter. The logic
@@ -811,8 +811,8 @@ offset from mid-rail has a sigma of 3.15 mV over 30 samples. Both CCVA loops are
 VDGA1's at q = 0 and VDGA2's at q = 7, and the lead servo's loop across its own metal link. The
 noise figure is the integral of the .noise spectrum at out, with every device's term checked to
 be positive, since ngspice has no noise in a transient run. The other benches run at the typical
-trim code (4 would be tt's own, lead_trim_typical is 6), and the q2 bench prints f0 at the top
-code with the trim it chose, 29.44 MHz at tt against 29.98 MHz in tune at the Q = 1 code.
+trim code, 4, and the q2 bench prints f0 at the top code with the trim it chose, @F0Q2@ MHz at
+tt against @F0TUNE@ MHz in tune at the Q = 1 code.
 
 Model
 -----
