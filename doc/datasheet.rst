@@ -1157,41 +1157,35 @@ Drawn VDGA
 ----------
 
 One VDGA is drawn by layout/vdga.tcl in Magic from the kit's device generators: cell A, cells B
-and C with their extra units side by side, the w clamp, the triode lead and its feed beside z, and the
+and C with their extra units side by side, the w clamp, the triode lead block beside z, and the
 4 pF capacitor as four 22.36 um units with the bottom plate on the cap port. Each doublet is one
-diffusion of 16 fingers in the order A A B A A B A A. The n doublets sit in isolated p-wells on
-their common sources, the p doublets and the replica pair in n-wells on theirs. The block covers
-64,645 um2 and signs off in signoff/vdga.toml: no DRC error
-in KLayout's deck or Magic's full rules, LVS matched, and the planted layout fault (the triode lead's
-gate on z) caught by LVS.
+diffusion of 16 fingers in the order A A B A A B A A with a dummy at each end. Each unit's p
+reference and p tails form one row of 98 fingers, (A B C C B A) x 8 by shared drain strip, and its
+n diode, n tails and p reference feed one row, A B C D D C B A, each with a dummy at each end, one
+source bar under a strap and its own metal 5 supply rail. The units' supply links have rails of
+their own, and the two meet only at the spines on the block's edges, which carry vdd and vss.
+Cell A's output reaches the triode lead on metal 5, the lead's strips carry via columns and
+metal 3 and 4 plates, and a 2 um metal 4 bus meets every MIM unit's top plate over its width.
+The lead block holds the shift sink and the clamp's n device under its channel, and the triode
+lead, the level shift in its own isolated p-well, the gate feed and the clamp's p device over it.
+Every deep n-well is tapped around its whole ring.
 
-.. list-table:: Extracted wiring and well capacitance of the drawn VDGA
-   :header-rows: 1
+The block covers @VDGA_AREA@ um2 and signs off in signoff/vdga.toml: no DRC error in KLayout's
+deck or Magic's full rules, LVS matched, the planted layout faults caught (the triode lead's gate
+on z by LVS, the deep n-wells' taps left out by the layout check). The model bench's fit of the
+extracted block at tt gives @CZW@. The doublets' common sources of cell A are not drawn as mirror
+images (50.8 against 68.1 fF and 119.0 against 103.3 fF).
 
-   * - Net
-     - Extracted (fF)
-     - Schematic estimate before drawing (fF)
-   * - z
-     - 189
-     - 10
-   * - w, wf
-     - 91, 137
-     - 20 (on w)
-   * - cap (bottom plate), to vss
-     - 45
-     - 40
-   * - top plate, besides the capacitor's own fringe to the bottom plate
-     - 76
-     - none
-   * - doublets' common sources, each
-     - 36 to 99
-     - 30 to 50 (wells)
+Sign-off extracts capacitance only. A comparison with wire resistance (runs/vdga_rc.toml, run
+once outside CI, design notes) moves Q at the 10 MHz and top codes by +0.05 and -0.33 % at tt
+and by -0.94 and -3.44 % at ss_cold, and every tail current by at most 0.41 %. Magic adds 189 fF
+between the two plates on top of the kit's MIM model, 4.7 % of C counted twice; sign-off keeps
+it, which leaves f0 about 4 % low.
 
-The excess phase of one VDGA as an integrator at 33 MHz, the top f0 code and the Q = 1 code
-(bench vdga_phase on the extracted block) is -3.9 deg at tt, -0.3 at ss_cold, -3.5 at ss_hot,
--3.6 at ff_cold and -9.8 at ff_hot (``signoff run signoff/vdga.toml``), against the loop-phase
-budget of +-0.86 deg, which the design misses for the same reason as Q at the Q = 2 code and the
-top f0 code.
+The excess phase of one VDGA as an integrator at 33 MHz, the top f0 code and the Q = 1 code,
+with the servo setting the lead's gate at the typical trim code (bench vdga_phase on the
+extracted block, ``signoff run signoff/vdga.toml``), is @EXCESS@ against the loop-phase budget of
++-0.86 deg, which the design misses for the same reason as Q at the Q = 2 and top f0 codes.
 
 .. image:: vdga_layout.png
 

@@ -9,7 +9,6 @@ non-zero when a simulation or a reading fails.
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -18,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError, model, noise, response, spicelog, tables
+from . import commands as command_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -364,22 +364,7 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in commands:
         print(f"usage: python3 -m jamb_biquad.blocks {{{','.join(commands)}}}", file=sys.stderr)
         return 2
-    environment = dict(os.environ)
-    try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(name):
-                raise MeasurementError(f"{name} is not set")
-        figures = commands[argv[0]](environment["SIGNOFF_DIR"], environment)
-    except MeasurementError as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model bench failed: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return command_bench.run("model bench", commands[argv[0]])
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -7,12 +7,12 @@ in mV, and exits non-zero when a simulation or a reading fails.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from . import MeasurementError
+from . import commands as command_bench
 from .blocks import ROOT, simulate
 
 DECK = ROOT / "benches" / "blocks" / "ag_cascodes.sp"
@@ -116,19 +116,7 @@ def run(folder, environment):
 
 
 def main():
-    environment = dict(os.environ)
-    try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(name):
-                raise MeasurementError(f"{name} is not set")
-        figures = run(environment["SIGNOFF_DIR"], environment)
-    except MeasurementError as error:
-        print(f"ag_cascodes failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return command_bench.run("ag_cascodes", run)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -8,7 +8,6 @@ and sample, and exits non-zero when a simulation or a reading fails.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import CircuitFailure, MeasurementError, response, tables
+from . import commands as command_bench
 from .blocks import codes, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -177,19 +177,7 @@ def main(argv):
     if tuple(argv) not in commands:
         print("usage: python3 -m jamb_biquad.trim [codes]", file=sys.stderr)
         return 2
-    environment = dict(os.environ)
-    try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(name):
-                raise MeasurementError(f"{name} is not set")
-        figures = commands[tuple(argv)](environment["SIGNOFF_DIR"], environment)
-    except MeasurementError as error:
-        print(f"q2 bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return command_bench.run("q2 bench", commands[tuple(argv)])
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
