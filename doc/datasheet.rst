@@ -444,9 +444,9 @@ on the code strobe 355 (the two planted logic faults).
 
 The register goes through the stock OpenROAD flow on sky130hd (command bench flow, flow/config.mk
 and flow/constraint.sdc) at 50 MHz on a 60 um square die with a 50 um core. It has 15 flip-flops
-and 118 cells besides fill (1085 um2), routes with no DRC or antenna violation, and OpenSTA on
-the final netlist and its parasitics with a 5 % derate gives a worst slack of 0.286 ns at the
-slow corner (ss, 100 C, 1.60 V) and 0.104 ns at the fast one (ff, -40 C, 1.95 V), both hold.
+and 119 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on
+the final netlist and its parasitics with a 5 % derate gives a worst slack of 0.275 ns at the
+slow corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both hold.
 The SDC takes the inputs, the trim's among them, from a register on the same clock (8 ns late, 1 ns early) and keeps a loose
 output budget of 4 ns, since the code lines set static switches that settle in microseconds.
 
@@ -469,26 +469,26 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - Source
    * - f0_top, BP f0 at the top f0 code, Q = 1 code (tune)
      - >= 20 MHz
-     - 29.98 MHz
-     - 22.96 MHz (ss_hot)
+     - 29.97 MHz
+     - 22.99 MHz (ss_hot)
      - met
      - extracted
    * - tuning_ratio, top over bottom f0 code (tune)
      - >= 2.5
-     - 10.04
+     - 10.03
      - 9.24 (ff_hot)
      - met
      - extracted
    * - q2, Q at the Q = 2 and 10 MHz codes, in2 through 20 Ohm, trimmed, worst in1 level (q2)
      - 1.7 to 2.3
-     - 2.089
+     - 2.088
      - 2.064 (ss_cold), 2.186 (ff_hot)
      - met
      - extracted
    * - q2_mismatch, the same over 30 samples at each corner (q2)
      - 1.7 to 2.3
      - 2.038 to 2.150
-     - 1.943 (ss_cold), 2.253 (ff_hot)
+     - 1.942 (ss_cold), 2.253 (ff_hot)
      - met
      - extracted, 150 samples
    * - lp_gain, LP DC gain in1 to out (lp)
@@ -499,13 +499,13 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - extracted
    * - thd, BP THD of a 50 mV peak tone at the centre (thd)
      - <= 2 %
-     - 0.62 %
-     - 0.96 % (ff_hot)
+     - 0.61 %
+     - 0.97 % (ff_hot)
      - met
      - extracted
    * - noise, LP output noise 100 kHz to 100 MHz (noise)
      - <= 400 uV rms
-     - 159 uV
+     - 160 uV
      - 172 uV (ss_hot)
      - met
      - extracted, .noise
@@ -517,20 +517,20 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - extracted
    * - function_typical, LP, BP and HP against one fitted biquad (modes)
      - <= 1 dB
-     - 0.25 dB
+     - 0.30 dB
      - tt only
      - met
      - extracted
    * - function_corners, least f0 step over the 16 codes (sweep)
      - >= 1 %
-     - 4.35 %
-     - 3.90 % (ff_hot)
+     - 4.22 %
+     - 3.89 % (ff_hot)
      - met
      - extracted
    * - stability, decay of successive extremes after a step (step)
      - <= 0.5
-     - 0.041
-     - 0.084 (ff_hot)
+     - 0.046
+     - 0.094 (ff_hot)
      - met
      - extracted
    * - ccva_stability, phase margin of both CCVA loops in place (ccva_loop)
@@ -541,8 +541,8 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - extracted
    * - startup, settling from a supply ramp (startup)
      - <= 10 us
-     - 6.07 us
-     - 6.64 us (ss_hot)
+     - 6.02 us
+     - 6.51 us (ss_hot)
      - met
      - extracted
    * - model_agreement, model BP f0 against the transistors, 10 MHz code (model)
@@ -571,13 +571,13 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - OpenROAD flow
    * - slack_slow, worst setup or hold slack, ss 100 C 1.60 V, 5 % derate (flow)
      - >= 0 ns
-     - 0.286 ns
+     - 0.275 ns
      - one run
      - met
      - OpenSTA, final netlist
    * - slack_fast, worst setup or hold slack, ff -40 C 1.95 V, 5 % derate (flow)
      - >= 0 ns
-     - 0.104 ns
+     - 0.106 ns
      - one run
      - met
      - OpenSTA, final netlist
@@ -596,13 +596,13 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
    * - lead_tracking, R gmC against its own 27 C value (lead, project row)
      - +-3 %
      - 0 %
-     - +2.32 % (ss_hot), -1.16 % (ff_cold)
+     - +2.33 % (ss_hot), -1.17 % (ff_cold)
      - met
      - schematic
    * - servo_stability, phase margin of the lead servo in place (servo_loop, project row)
      - >= 60 deg
-     - 66.4 deg
-     - 66.3 deg (ss_hot)
+     - 68.2 deg
+     - 68.0 deg (ss_hot)
      - met
      - extracted VDGAs, servo schematic
    * - servo_current, servo and both level shifts (lead, project row)
@@ -625,9 +625,9 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - schematic
    * - f0_top_30, BP f0 at the top code at typical (tune, stretch)
      - >= 30 MHz
-     - 29.98 MHz
+     - 29.97 MHz
      - tt only
-     - missed by 0.07 %
+     - missed by 0.1 %
      - extracted
    * - offset_sigma, LP output offset over 30 samples (offset, stretch)
      - <= 10 mV
@@ -656,17 +656,17 @@ misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
      - ff_hot
    * - BP f0, top code, Q = 1 (MHz)
      - tune
-     - 29.98
-     - 32.51
-     - 22.96
-     - 41.42
-     - 26.25
+     - 29.97
+     - 32.55
+     - 22.99
+     - 41.43
+     - 26.26
    * - tuning ratio, top over bottom code
      - tune
-     - 10.04
-     - 9.85
-     - 10.00
-     - 10.10
+     - 10.03
+     - 9.86
+     - 10.01
+     - 10.09
      - 9.24
    * - lead trim code found at 27 C and 3.3 V
      - q2
@@ -677,7 +677,7 @@ misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
      - 11
    * - Q, Q = 2 and 10 MHz codes, worst in1 level
      - q2
-     - 2.089
+     - 2.088
      - 2.064
      - 2.069
      - 2.112
@@ -685,7 +685,7 @@ misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
    * - Q, 30 samples, least and greatest
      - q2
      - 2.038, 2.150
-     - 1.943, 2.162
+     - 1.942, 2.162
      - 1.985, 2.119
      - 2.058, 2.212
      - 2.123, 2.253
@@ -706,17 +706,17 @@ misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
    * - Q, top f0 code, 30 samples, least and greatest
      - q2
      - 1.979, 2.078
-     - 1.830, 1.955
+     - 1.830, 1.954
      - 1.908, 2.045
-     - 2.066, 2.160
+     - 2.065, 2.160
      - 2.319, 2.408
    * - BP f0 at the top code with the chosen trim, Q = 2 (MHz)
      - q2
-     - 29.44
+     - 29.45
      - 32.00
      - 22.65
-     - 40.73
-     - 26.03
+     - 40.74
+     - 26.04
    * - vcm ripple at the BP centre (% of w2)
      - q2
      - 3.29
@@ -747,32 +747,32 @@ misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
      - 490
    * - BP THD, 50 mV peak (%)
      - thd
-     - 0.62
-     - 0.78
+     - 0.61
+     - 0.76
      - 0.68
-     - 0.72
-     - 0.96
+     - 0.70
+     - 0.97
    * - LP noise, 100 kHz to 100 MHz (uV rms)
      - noise
-     - 159
+     - 160
      - 132
      - 172
      - 140
      - 170
    * - least f0 step (%)
      - sweep
-     - 4.35
-     - 4.35
+     - 4.22
+     - 4.32
      - 4.19
-     - 4.28
-     - 3.90
+     - 4.20
+     - 3.89
    * - step decay, fifth over first extreme
      - step
-     - 0.041
-     - 0.027
-     - 0.026
-     - 0.067
-     - 0.084
+     - 0.046
+     - 0.030
+     - 0.030
+     - 0.075
+     - 0.094
    * - CCVA phase margin, worse loop (deg)
      - ccva_loop
      - 82.0
@@ -782,18 +782,18 @@ misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
      - 83.8
    * - lead servo phase margin (deg)
      - servo_loop
-     - 66.4
-     - 70.5
-     - 66.2
-     - 67.1
-     - 71.2
+     - 68.2
+     - 72.4
+     - 68.0
+     - 68.9
+     - 72.6
    * - start-up settling (us)
      - startup
-     - 6.07
-     - 5.74
-     - 6.64
-     - 5.40
-     - 5.25
+     - 6.02
+     - 5.82
+     - 6.51
+     - 5.38
+     - 5.23
    * - model BP f0 error, worse of Q = 1 and Q = 2 codes (%)
      - model
      - 1.49
@@ -802,17 +802,17 @@ misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
      - 1.71
      - 0.27
 
-At tt the worst deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.25 dB
-at the 10 MHz and Q = 1 codes (fitted f0 10.39 MHz and Q 1.11). The fit lets each mode keep its
-own passband gain: 0.96 (LP), 0.90 (BP at its centre) and 0.80 (HP). BP and HP lose more than LP
+At tt the worst deviation of LP, BP and HP from one fitted biquad over f0/10 to 3 f0 is 0.30 dB
+at the 10 MHz and Q = 1 codes (fitted f0 10.38 MHz and Q 1.13). The fit lets each mode keep its
+own passband gain: 0.96 (LP), 0.91 (BP at its centre) and 0.80 (HP). BP and HP lose more than LP
 because the z-node capacitance (cell B inputs, the triode lead's junctions, the level shift's
 sense and the drawn wiring) divides the signal that enters through the capacitors. The LP output
 offset from mid-rail has a sigma of 3.15 mV over 30 samples. Both CCVA loops are probed in place,
 VDGA1's at q = 0 and VDGA2's at q = 7, and the lead servo's loop across its own metal link. The
 noise figure is the integral of the .noise spectrum at out, with every device's term checked to
 be positive, since ngspice has no noise in a transient run. The other benches run at the typical
-trim code, 4, and the q2 bench prints f0 at the top code with the trim it chose, @F0Q2@ MHz at
-tt against @F0TUNE@ MHz in tune at the Q = 1 code.
+trim code, 4, and the q2 bench prints f0 at the top code with the trim it chose, 29.45 MHz at
+tt against 29.97 MHz in tune at the Q = 1 code.
 
 Model
 -----
@@ -1170,10 +1170,10 @@ The lead block holds the shift sink and the clamp's n device under its channel, 
 lead, the level shift in its own isolated p-well, the gate feed and the clamp's p device over it.
 Every deep n-well is tapped around its whole ring.
 
-The block covers @VDGA_AREA@ um2 and signs off in signoff/vdga.toml: no DRC error in KLayout's
+The block covers 71,460 um2 and signs off in signoff/vdga.toml: no DRC error in KLayout's
 deck or Magic's full rules, LVS matched, the planted layout faults caught (the triode lead's gate
 on z by LVS, the deep n-wells' taps left out by the layout check). The model bench's fit of the
-extracted block at tt gives @CZW@. The doublets' common sources of cell A are not drawn as mirror
+extracted block at tt gives 474 fF on z besides C (with the inputs of cells B, the lead's well and the level shift's sense), 824 fF on w1 and 1022 fF on w2 with all their loads at the Q = 1 code, and r_z of 2.1 MOhm at the 10 MHz code. The doublets' common sources of cell A are not drawn as mirror
 images (50.8 against 68.1 fF and 119.0 against 103.3 fF).
 
 Sign-off extracts capacitance only. A comparison with wire resistance (runs/vdga_rc.toml, run
@@ -1184,7 +1184,7 @@ it, which leaves f0 about 4 % low.
 
 The excess phase of one VDGA as an integrator at 33 MHz, the top f0 code and the Q = 1 code,
 with the servo setting the lead's gate at the typical trim code (bench vdga_phase on the
-extracted block, ``signoff run signoff/vdga.toml``), is @EXCESS@ against the loop-phase budget of
+extracted block, ``signoff run signoff/vdga.toml``), is -4.8 deg at tt, -2.0 at ss_cold, -3.7 at ss_hot, -5.4 at ff_cold and -11.0 at ff_hot against the loop-phase budget of
 +-0.86 deg, which the design misses for the same reason as Q at the Q = 2 and top f0 codes.
 
 .. image:: vdga_layout.png

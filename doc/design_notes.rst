@@ -311,7 +311,7 @@ Trim codes at the ends of the range
    amplifier's pair went from 40/4 to 80/8, which took sigma(R gmC) from 3.6 to 2.4 % at tt.
    On the VDGA as finally drawn the trim chooses code 4 at tt, 0 at both ss corners and 11 at
    both ff corners, and over 30 samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. The
-   binding row q2_mismatch reads 1.943 to 2.253 over the 150 samples (signoff run
+   binding row q2_mismatch reads 1.942 to 2.253 over the 150 samples (signoff run
    signoff/biquad.toml). The spread still asks for more codes than 16 steps of 2.5 % give, so
    the trim span stays listed.
 

@@ -26,36 +26,36 @@ The figures below come from `signoff run signoff/biquad.toml` (the run that CI m
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| BP f0, top f0 code | >= 20 MHz | 29.98 MHz | 22.96 MHz (ss_hot) | tune | met, extracted VDGAs |
-| f0 tuning ratio, Q = 1 code | >= 2.5 | 10.04 | 9.24 (ff_hot) | tune | met |
-| Q at the Q = 2 and 10 MHz codes, trimmed | 1.7 to 2.3 | 2.089 | 2.064 (ss_cold), 2.186 (ff_hot) | q2 | met |
-| the same, 30 mismatch samples at every corner, trimmed | 1.7 to 2.3 | 2.038 to 2.150 | 1.943 (ss_cold), 2.253 (ff_hot) | q2 | met |
+| BP f0, top f0 code | >= 20 MHz | 29.97 MHz | 22.99 MHz (ss_hot) | tune | met, extracted VDGAs |
+| f0 tuning ratio, Q = 1 code | >= 2.5 | 10.03 | 9.24 (ff_hot) | tune | met |
+| Q at the Q = 2 and 10 MHz codes, trimmed | 1.7 to 2.3 | 2.088 | 2.064 (ss_cold), 2.186 (ff_hot) | q2 | met |
+| the same, 30 mismatch samples at every corner, trimmed | 1.7 to 2.3 | 2.038 to 2.150 | 1.942 (ss_cold), 2.253 (ff_hot) | q2 | met |
 | LP DC gain | within +-1 dB | -0.24 dB | -0.60 dB (ff_hot) | lp | met |
-| BP THD, 50 mV peak, 10 MHz and Q = 1 codes | <= 2 % | 0.62 % | 0.96 % (ff_hot) | thd | met |
-| LP noise, 100 kHz to 100 MHz (from .noise) | <= 400 uV rms | 159 uV | 172 uV (ss_hot) | noise | met |
+| BP THD, 50 mV peak, 10 MHz and Q = 1 codes | <= 2 % | 0.61 % | 0.97 % (ff_hot) | thd | met |
+| LP noise, 100 kHz to 100 MHz (from .noise) | <= 400 uV rms | 160 uV | 172 uV (ss_hot) | noise | met |
 | supply power, top codes | <= 16 mW | 14.41 mW | (tt only) | power | met |
-| three-mode fit, worst deviation | <= 1 dB | 0.25 dB | (tt only) | modes | met |
-| least f0 step over the 16 codes | >= 1 % | 4.35 % | 3.90 % (ff_hot) | sweep | met |
-| ringing after a step, top codes | <= 0.5 | 0.041 | 0.084 (ff_hot) | step | met |
+| three-mode fit, worst deviation | <= 1 dB | 0.30 dB | (tt only) | modes | met |
+| least f0 step over the 16 codes | >= 1 % | 4.22 % | 3.89 % (ff_hot) | sweep | met |
+| ringing after a step, top codes | <= 0.5 | 0.046 | 0.094 (ff_hot) | step | met |
 | CCVA phase margin, both loops in place | >= 60 deg | 82.0 deg | 81.7 deg (ss_cold) | ccva_loop | met |
-| start-up settling, top codes | <= 10 us | 6.07 us | 6.64 us (ss_hot) | startup | met |
+| start-up settling, top codes | <= 10 us | 6.02 us | 6.51 us (ss_hot) | startup | met |
 | model BP f0 against the transistors, 10 MHz code | <= 5 % | 1.49 % | 1.71 % (ff_cold) | model | met, model against extracted VDGAs |
 | failures of the code register's bench | 0 | 0 | (one run) | logic | met, RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | (one run) | logic | met, RTL in Icarus |
 | routing DRC and antenna violations of the code register | 0 | 0 | (one run) | flow | met, OpenROAD flow |
-| worst slack, slow and fast corners, 5 % derate | >= 0 ns | | 0.286 ns (slow), 0.104 ns (fast) | flow | met, OpenSTA on the final netlist |
+| worst slack, slow and fast corners, 5 % derate | >= 0 ns | | 0.275 ns (slow), 0.106 ns (fast) | flow | met, OpenSTA on the final netlist |
 | Q at the Q = 2 and top f0 codes, trimmed (project row) | 1.7 to 2.3 | 2.053 | 1.912 (ss_cold), 2.363 (ff_hot) | q2 | missed at ff_hot, out of reach |
 | the same, 30 mismatch samples at every corner (project row) | 1.7 to 2.3 | 1.979 to 2.078 | 1.830 (ss_cold), 2.408 (ff_hot) | q2 | missed at ff_hot, out of reach |
-| R gmC against its own 27 C value (project row) | within +-3 % | 0 % | +2.32 % (ss_hot), -1.16 % (ff_cold) | lead | met, schematic |
-| lead servo's phase margin, in place (project row) | >= 60 deg | 66.4 deg | 66.3 deg (ss_hot) | servo_loop | met |
+| R gmC against its own 27 C value (project row) | within +-3 % | 0 % | +2.33 % (ss_hot), -1.17 % (ff_cold) | lead | met, schematic |
+| lead servo's phase margin, in place (project row) | >= 60 deg | 68.2 deg | 68.0 deg (ss_hot) | servo_loop | met |
 | lead servo and both level shifts (project row) | <= 150 uA | 114 uA | 127 uA (ff_cold) | lead | met, schematic |
 | least tail current over vcm +- 0.15 V (project rows) | >= 95 % | | 97.4 % (80 uA), 96.7 % (cell A, 110 uA), ss_cold | ag_window | met, schematic |
-| BP f0 at typical (stretch) | >= 30 MHz | 29.98 MHz | | tune | missed by 0.07 %, extracted VDGAs |
+| BP f0 at typical (stretch) | >= 30 MHz | 29.97 MHz | | tune | missed by 0.1 %, extracted VDGAs |
 | LP offset sigma, 30 samples (stretch) | <= 10 mV | 3.15 mV | | offset | met |
 
-The trim codes that the search chose are 4 at tt, 0 at both ss corners and 11 at both ff corners, and over the samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. The run took 12 min 9 s on 8 cores and ends SIGNOFF OPEN. The q2 bench (trim search and three in1 levels at 155 points) takes about two thirds of its simulation time, some 2,980 of 4,590 CPU seconds as its run folders' file times give them.
+The trim codes that the search chose are 4 at tt, 0 at both ss corners and 11 at both ff corners, and over the samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. The run took about 10 min on 8 cores (both configurations 11 min 26 s) and ends SIGNOFF OPEN. The q2 bench (trim search and three in1 levels at 155 points) takes about two thirds of its simulation time, some 2,980 of 4,590 CPU seconds as its run folders' file times give them.
 
-The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches, and both layout faults are caught, the triode lead's gate on z by LVS and the deep n-wells' taps left out by the layout check that CI runs. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner (-4.3 deg at tt, -10.4 deg at ff_hot). The drawn block covers 71,523 um2. A comparison with wire resistance extracted, run once outside CI, moves Q by at most 0.33 % at tt and by 0.94 % (10 MHz code) and 3.44 % (top code) at ss_cold (design notes), and every extracted tail current by at most 0.41 %.
+The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches, and both layout faults are caught, the triode lead's gate on z by LVS and the deep n-wells' taps left out by the layout check that CI runs. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner (-4.8 deg at tt, -11.0 deg at ff_hot). The drawn block covers 71,460 um2. A comparison with wire resistance extracted, run once outside CI, moves Q by at most 0.33 % at tt and by 0.94 % (10 MHz code) and 3.44 % (top code) at ss_cold (design notes), and every extracted tail current by at most 0.41 %.
 
 The missed rows are the project's own: Q at the Q = 2 and top f0 codes rises at ff with temperature and supply after the trim at 27 C, while R gmC holds within 2.3 % of its 27 C value, so at ff_hot it reads 2.36. Three attempts on the trimmed lead are recorded (runs/attempts). signoff/pending lists these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis.
 
@@ -65,7 +65,7 @@ The Python model (jamb_biquad/model.py) solves the two-integrator loop from bloc
 
 ![model against transistors over the f0 codes](doc/model_sweep.png)
 
-The code register (rtl/biquad_ctrl.sv) holds the f0 and Q codes and, on its own strobe, the lead trim. It goes through the stock OpenROAD flow on sky130hd in the command bench flow, on a 60 um square die with a 50 um core. It has 15 flip-flops and 118 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on the final netlist and its parasitics, with a 5 % derate, gives a worst slack of 0.286 ns at the slow corner (ss, 100 C, 1.60 V) and 0.104 ns at the fast one (ff, -40 C, 1.95 V), both of them hold.
+The code register (rtl/biquad_ctrl.sv) holds the f0 and Q codes and, on its own strobe, the lead trim. It goes through the stock OpenROAD flow on sky130hd in the command bench flow, on a 60 um square die with a 50 um core. It has 15 flip-flops and 119 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on the final netlist and its parasitics, with a 5 % derate, gives a worst slack of 0.275 ns at the slow corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both of them hold.
 
 ## Use
 
