@@ -855,25 +855,25 @@ model's f0, Q and noise beside the transistors'.
    * - gmA
      - 0.323 mS
      - C (MIM and plate wiring)
-     - 4.238 pF
+     - 4.243 pF
    * - C_z besides C
-     - 441 fF
+     - 475 fF
      - r_z
-     - 1.06 MOhm
-   * - triode lead's R as seen at z
-     - 350 Ohm
+     - 2.11 MOhm
+   * - triode lead's R as seen at z, trim code 4
+     - 343 Ohm
      - r_w (1 / g_w), VDGA1
      - 1.32 kOhm
    * - C_w1, C_w2 with their loads
-     - 801, 999 fF
+     - 824, 1022 fF
      - cell A's own phase at 10 MHz, from p and from n
-     - 2.64 and -1.51 deg
+     - 2.79 and -1.54 deg
    * - cell B's own phase at 10 MHz
-     - 1.22 deg
+     - 1.23 deg
      -
      -
 
-.. list-table:: Model against the transistors at the 10 MHz code (bench model, extracted VDGAs)
+.. list-table:: Model against the transistors at the 10 MHz code (bench model, extracted VDGAs, each corner at the trim code that its search finds)
    :header-rows: 1
 
    * - Corner
@@ -882,41 +882,39 @@ model's f0, Q and noise beside the transistors'.
      - Q = 2 code, model / transistors
      - LP noise, model / transistors (uV)
    * - tt
-     - +1.06 / +1.43 %
-     - 1.045 / 1.058
-     - 2.000 / 1.984
-     - 168 / 159
+     - +1.30 / +1.49 %
+     - 1.059 / 1.078
+     - 2.056 / 2.052
+     - 168 / 160
    * - ss_cold
-     - +0.86 / +1.19 %
-     - 1.002 / 1.013
-     - 1.854 / 1.842
-     - 142 / 131
+     - +1.34 / +1.34 %
+     - 1.045 / 1.059
+     - 2.020 / 2.015
+     - 144 / 133
    * - ss_hot
-     - +0.99 / +1.35 %
-     - 1.031 / 1.040
-     - 1.959 / 1.940
-     - 180 / 173
+     - +1.03 / +1.27 %
+     - 1.051 / 1.069
+     - 2.037 / 2.040
+     - 181 / 173
    * - ff_cold
-     - +1.08 / +1.46 %
-     - 1.055 / 1.073
-     - 2.022 / 2.014
+     - +1.67 / +1.71 %
+     - 1.069 / 1.086
+     - 2.077 / 2.054
      - 151 / 139
    * - ff_hot
-     - +0.27 / +0.33 %
-     - 1.118 / 1.100
-     - 2.251 / 2.169
-     - 181 / 170
+     - -0.13 / -0.27 %
+     - 1.100 / 1.104
+     - 2.187 / 2.152
+     - 179 / 169
 
-f0 agrees within 1.5 % and Q within 3.8 % at every corner, and the model's noise reads 5 to 8 %
-above the transistors'. No figure at the 10 MHz code disagrees by more than 10 %. The model's
-noise takes each cell's output noise with its inputs held, so the share of the bias noise that
-cancels between a cell's two tails inside the filter is counted in full. The model leaves out the
-coupling through vcm (about 2 % of Q at the top code, design notes) and, because the fixture holds
-every cell A input on a source, the coupling from z back to w through cell A's gate-drain
-capacitance. Its largest gap is at ff_hot and the top f0 codes, where it reads Q up to 7.2 %
-above the transistors (next section). The planted model fault (VDGA2's cell A on VDGA1's f0 line,
-a copied instance line) moves the transistors' f0 to 5.8 MHz while the blocks stay as they were,
-and model_agreement reads 87 %.
+f0 agrees within 1.8 % and Q within 1.7 % at every corner, and the model's noise reads 5 to 9 %
+above the transistors'. The model's noise takes each cell's output noise with its inputs held, so
+the share of the bias noise that cancels between a cell's two tails inside the filter is counted
+in full. The model leaves out the coupling through vcm. Its largest gap is at ff_hot, where it
+reads Q at the Q = 2 code 1.7 % above the transistors at the 10 MHz code and up to 2.7 % at the
+top f0 code (next section). The planted model fault (VDGA2's cell A on VDGA1's f0 line, a copied
+instance line) moves the transistors' f0 while the blocks stay as they were, and model_agreement
+fails at every corner.
 
 Every code under mismatch
 -------------------------
@@ -940,40 +938,46 @@ code, is runs/sweep/results.txt (runs/sweep/summary.json for the plot).
      - tt
      - ss_cold
      - ff_hot
+   * - trim code of the corner's nominal process, found at 27 C
+     - 4
+     - 0
+     - 11
    * - f0 at the 10 MHz code, Q = 1 (MHz, sigma)
-     - 10.77 (2.1 %)
-     - 11.64 (2.5 %)
-     - 9.93 (1.9 %)
+     - 10.76 (1.6 %)
+     - 11.67 (1.9 %)
+     - 9.72 (1.5 %)
    * - Q at the Q = 2 and 10 MHz codes, mean (sigma)
-     - 1.991 (2.2 %)
-     - 1.847 (2.4 %)
-     - 2.233 (2.4 %)
-   * - yield in 1.7 to 2.3 at the Q = 2 and 10 MHz codes
+     - 2.058 (1.4 %)
+     - 2.026 (2.0 %)
+     - 2.197 (1.3 %)
+   * - the transistors' 30 samples of the same seeds, mean (sigma)
+     - 2.055 (0.029)
+     - 2.020 (0.041)
+     - 2.162 (0.028)
+   * - model's yield in 1.7 to 2.3 at the Q = 2 and 10 MHz codes
      - 100 %
-     - 99.9 %
-     - 90.8 %
+     - 100 %
+     - 100 % (99.5 to 100)
    * - f0 codes with every draw in 1.7 to 2.3 at the Q = 2 code
      - 0 to 15
-     - 0 to 2
-     - 0
+     - 0 to 15
+     - 0 to 3
    * - model Q against the transistors at the Q = 2 code, over the 16 f0 codes
-     - -3.2 to +0.8 %
-     - -3.0 to +0.7 %
-     - -0.1 to +7.2 %
+     - -2.2 to +0.2 %
+     - -2.0 to +0.4 %
+     - -1.6 to +2.7 %
    * - rightmost loop pole over all codes and draws (1/us)
      - -4.31
-     - -4.79
-     - -4.15
+     - -4.72
+     - -4.10
 
-Every pole of every code and draw lies in the left half-plane, the slowest at a low f0 code and
-the Q = 2 code (design review R9). At the 10 MHz code the model's yield is 100 % at tt and
-99.9 % at ss_cold. At ff_hot it is 90.8 %, where the transistors' 30 samples all lie inside
-(2.029 to 2.216, q2), because the model reads Q there 3.7 % above the transistors. Toward the
-top f0 code the yield falls at ss_cold and ff_hot as q2_top does. The model's spread of Q at the
-10 MHz code (2.2 % at tt) is above the transistors' (0.038, 1.9 %, q2 over 30 samples), and
-reading each sample with its own parameters gives sigma 0.046. The sweep has no term for cell
-A's offset, which moves Q through the CCVAs (design review R26), and draws every parameter
-independently of the others.
+Every pole of every code and draw lies in the left half-plane (design review R9). The model's
+spread of Q at the 10 MHz code matches the transistors' samples of the same seeds, and the model
+less the transistors varies by a sigma of 0.002 over them. Toward the top f0 code at ff_hot the
+model's yield falls as q2_top does. The sweep draws from the samples' mean and covariance, so the
+parameters of one block keep their correlation with the others'. It ran on the drawn VDGA one
+revision before the last, whose change (guard rings tied to the mirror rows' source bars) does
+not move the trim codes.
 
 .. image:: model_sweep.png
 
