@@ -913,8 +913,8 @@ the share of the bias noise that cancels between a cell's two tails inside the f
 in full. The model leaves out the coupling through vcm. Its largest gap is at ff_hot, where it
 reads Q at the Q = 2 code 1.7 % above the transistors at the 10 MHz code and up to 2.7 % at the
 top f0 code (next section). The planted model fault (VDGA2's cell A on VDGA1's f0 line, a copied
-instance line) moves the transistors' f0 while the blocks stay as they were, and model_agreement
-fails at every corner.
+instance line) moves the transistors' f0 while the blocks stay as they were, and the sign-off
+run's fault check finds model_agreement missed with it.
 
 Every code under mismatch
 -------------------------
@@ -975,9 +975,9 @@ Every pole of every code and draw lies in the left half-plane (design review R9)
 spread of Q at the 10 MHz code matches the transistors' samples of the same seeds, and the model
 less the transistors varies by a sigma of 0.002 over them. Toward the top f0 code at ff_hot the
 model's yield falls as q2_top does. The sweep draws from the samples' mean and covariance, so the
-parameters of one block keep their correlation with the others'. It ran on the drawn VDGA one
-revision before the last, whose change (guard rings tied to the mirror rows' source bars) does
-not move the trim codes.
+parameters of one block keep their correlation with the others'. It ran on an earlier revision
+of the drawn VDGA. The two later changes tie the mirror rows' guard rings to their source bars and
+move guard-ring tracks off the supply links, and the final sign-off run finds the same trim codes.
 
 .. image:: model_sweep.png
 
