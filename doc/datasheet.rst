@@ -984,8 +984,9 @@ move guard-ring tracks off the supply links, and the final sign-off run finds th
 Plots
 -----
 
-Every plot is remade by ``make plots`` from two named runs, both with the VDGAs extracted:
-``signoff sim signoff/biquad.toml sweep --corner tt,ss_hot,ff_cold --out build/plots/sweep`` and
+Every plot is remade by ``make plots`` from two named runs, both with the VDGAs extracted and the
+typical trim code: ``signoff sim signoff/biquad.toml sweep --corner tt,ss_hot,ff_cold,ss_cold,ff_hot
+--out build/plots/sweep`` and
 ``signoff sim signoff/biquad.toml modes noise thd --corner tt --out build/plots/tt``. The model
 plot is remade from runs/sweep/summary.json, which ``make sweep`` writes, and the layout from the
 GDS (``make layout-plot``).
@@ -998,18 +999,18 @@ The three modes at the 10 MHz and Q = 1 codes at tt (scripts/plot_modes.py):
 
 .. image:: modes_tt.png
 
-Q against the Q code at the 10 MHz code, tt, ss_hot and ff_cold, beside the targets
-(scripts/plot_q.py):
+Q against the Q code at the 10 MHz code, tt, ss_cold and ff_hot, where Q lies furthest out,
+beside the targets (scripts/plot_q.py):
 
 .. image:: q_codes.png
 
-LP output noise density at tt, 50 nV/rtHz at 100 kHz, 23.7 at 1 MHz, 29.4 at 10 MHz near the
-peak and 10.0 at 100 MHz (scripts/plot_noise.py):
+LP output noise density at tt, 49.6 nV/rtHz at 100 kHz, 23.4 at 1 MHz, 30.0 at 10 MHz near the
+peak and 9.9 at 100 MHz (scripts/plot_noise.py):
 
 .. image:: noise_tt.png
 
-BP output spectrum of the THD run at tt, a 50 mV peak tone at 10.72 MHz: THD 0.56 %, second
-harmonic 0.54 % (-45.4 dBc), third 0.16 % (-56.2 dBc) (scripts/plot_thd.py):
+BP output spectrum of the THD run at tt, a 50 mV peak tone at 10.59 MHz: THD 0.61 %, second
+harmonic 0.59 % (-44.6 dBc), third 0.15 % (-56.3 dBc) (scripts/plot_thd.py):
 
 .. image:: thd_tt.png
 
