@@ -1197,96 +1197,105 @@ extracted block, ``signoff run signoff/vdga.toml``), is -4.8 deg at tt, -2.0 at 
 Crossings of the operating ranges
 ---------------------------------
 
-The shortest bench of each block and the filter's q2 (30 samples), tune and thd ran once outside
-CI at the crossings of the ranges that the corners leave out, with both VDGAs extracted
-(``make crossings``): ss at 3.6 V and ff at 3.0 V at both temperatures, and ss devices with low
-passives and ff devices with high ones. Every binding row held at every crossing. q2_top missed at
-three of the eight, as it does at the corners.
+The shortest bench of each block and the filter's q2 (30 samples, each trimmed at 27 C), tune and
+thd ran once outside CI at the crossings of the ranges that the corners leave out, with both VDGAs
+extracted (``make crossings``): ss at 3.6 V and ff at 3.0 V at both temperatures, and ss devices
+with low passives and ff devices with high ones. Every binding row held at every crossing.
+q2_top held at seven of the eight and missed with ff devices, high passives and 85 C, where the
+trim finds code 0 and Q at the top code reads 2.316 (17 of 30 samples above 2.3). The supply's
+share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code, against 2.363 at
+3.6 V. vdga_phase ran at the supply crossings only, at the typical trim code.
 
 .. list-table:: Crossings (make crossings)
    :header-rows: 1
 
    * - Crossing
+     - trim code
      - Q, 10 MHz code
      - Q, 30 samples, furthest from 2
      - Q, top f0 code
      - f0 top (MHz)
      - THD (%)
-     - lead_bias replica (%)
+     - R gmC against 27 C (%)
      - least tail at 80 uA (%)
      - vdga_phase (deg)
    * - ss, -40 C, 3.6 V
-     - 1.845
-     - 1.728
-     - 1.598
-     - 33.6
-     - 0.66
-     - 99.4
+     - 0
+     - 2.070
+     - 2.155
+     - 2.054
+     - 33.0
+     - 0.69
+     - -2.1
      - 99.1
-     - -0.2
+     - -2.4
    * - ss, 85 C, 3.6 V
-     - 1.951
-     - 1.852
-     - 1.843
-     - 23.6
-     - 0.74
-     - 99.9
+     - 0
+     - 2.101
+     - 2.160
+     - 2.172
+     - 22.8
+     - 0.77
+     - -2.2
      - 99.4
-     - -3.9
+     - -4.9
    * - ff, -40 C, 3.0 V
-     - 2.010
-     - 1.858
-     - 2.029
-     - 42.6
-     - 0.73
-     - 98.8
+     - 11
+     - 2.104
+     - 2.201
+     - 1.948
+     - 41.3
+     - 0.82
+     - +1.4
      - 98.4
-     - -3.6
+     - -5.2
    * - ff, 85 C, 3.0 V
-     - 2.111
-     - 2.164
-     - 2.318
-     - 29.3
-     - 0.67
-     - 99.6
+     - 11
+     - 2.087
+     - 2.147
+     - 1.974
+     - 28.0
+     - 0.72
+     - +1.2
      - 98.9
-     - -7.8
-   * - ss, -40 C, low RC
-     - 2.005
-     - 1.856
-     - 2.021
-     - 41.5
-     - 0.76
-     - 97.6
+     - -7.9
+   * - ss devices, low passives, -40 C
+     - 12
+     - 2.089
+     - 2.195
+     - 1.932
+     - 40.2
+     - 0.81
+     - +1.9
      - 97.4
-     -
-   * - ss, 85 C, low RC
-     - 2.094
-     - 2.145
-     - 2.263
-     - 28.7
-     - 0.55
-     - 99.2
+     - not run
+   * - ss devices, low passives, 85 C
+     - 12
+     - 2.069
+     - 2.128
+     - 1.944
+     - 27.7
+     - 0.62
+     - +2.4
      - 98.3
-     -
-   * - ff, -40 C, high RC
-     - 1.850
-     - 1.731
-     - 1.598
-     - 34.5
-     - 0.70
-     - 99.7
+     - not run
+   * - ff devices, high passives, -40 C
+     - 0
+     - 2.079
+     - 2.166
+     - 1.958
+     - 33.7
+     - 0.74
+     - -1.1
      - 99.4
-     -
-   * - ff, 85 C, high RC
-     - 1.991
-     - 1.886
-     - 1.936
-     - 23.2
-     - 1.24
-     - 100.1
+     - not run
+   * - ff devices, high passives, 85 C
+     - 0
+     - 2.157
+     - 2.217
+     - 2.316
+     - 22.1
+     - 1.25
+     - -0.2
      - 99.7
-     -
-
-The passives' crossings show the MIM corner's share of the Q spread: ss devices with low passives
-read 2.005 at the 10 MHz code where ss_cold reads 1.842.
+     - not run

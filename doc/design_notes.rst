@@ -185,7 +185,10 @@ Merged fingers and the sample spread
    filter is signed off on the merged netlist, which is the pessimistic one for q2_mismatch.
 
 Crossings of the operating ranges
-   The shortest bench of each block and the filter's q2 (30 samples), tune and thd ran once
+   This entry records the crossings of the triode lead before the servo. They were run again with
+   the servo and the trim (datasheet, Crossings of the operating ranges), where every binding row
+   held and q2_top missed with ff devices, high passives and 85 C (2.316). The first run: the
+   shortest bench of each block and the filter's q2 (30 samples), tune and thd ran once
    outside CI at the crossings that the ranges allow, with both VDGAs extracted: ``make
    crossings``, which calls ``signoff sim runs/crossings.toml BENCHES --corner ss_cold,ss_hot --at
    vdd=3.6``, the same with ``--corner ff_cold,ff_hot --at vdd=3.0``, the same on the corners
