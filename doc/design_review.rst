@@ -223,9 +223,11 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
      - measured
      - On the schematic with a replica whose source sat on z, cell A weighed 14 %, the bank 47 %
        and the CCVA cells 37 %; with the replica at vcm and the VDGAs extracted, cell A weighs
-       62 % again, as R24 gives. The model's sweep draws each block parameter alone and has no
-       offset term, so it does not carry cell A's offset through the CCVAs.
-     - As R24; make sweep prints the model's spread of Q beside it, without the offset term.
+       62 % again, as R24 gives. The model's sweep now draws from the samples' mean and covariance
+       with each record's own drawn VDGAs, whose z and w settle where the filter puts them (R37,
+       R38), so cell A's offset reaches Q there.
+     - As R24; make sweep prints the model's sigma of Q beside the transistors' samples of the same
+       seeds.
    * - R27
      - Q moves with in1's DC level: the triode lead's gate was held at DC while its source followed z.
      - high
