@@ -599,7 +599,7 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - +2.33 % (ss_hot), -1.17 % (ff_cold)
      - met
      - schematic
-   * - servo_stability, phase margin of the lead servo in place (servo_loop, project row)
+   * - servo_stability, phase margin of the servo in place (servo_loop, project row)
      - >= 60 deg
      - 68.2 deg
      - 68.0 deg (ss_hot)
@@ -808,7 +808,7 @@ own passband gain: 0.96 (LP), 0.91 (BP at its centre) and 0.80 (HP). BP and HP l
 because the z-node capacitance (cell B inputs, the triode lead's junctions, the level shift's
 sense and the drawn wiring) divides the signal that enters through the capacitors. The LP output
 offset from mid-rail has a sigma of 3.15 mV over 30 samples. Both CCVA loops are probed in place,
-VDGA1's at q = 0 and VDGA2's at q = 7, and the lead servo's loop across its own metal link. The
+VDGA1's at q = 0 and VDGA2's at q = 7, and the servo's loop across its own metal link. The
 noise figure is the integral of the .noise spectrum at out, with every device's term checked to
 be positive, since ngspice has no noise in a transient run. The other benches run at the typical
 trim code, 4, and the q2 bench prints f0 at the top code with the trim it chose, 29.45 MHz at
@@ -1169,16 +1169,16 @@ reference and p tails form one row of 98 fingers, (A B C C B A) x 8 by shared dr
 n diode, n tails and p reference feed one row, A B C D D C B A, each with a dummy at each end, one
 source bar under a strap and its own metal 5 supply rail. The units' supply links have rails of
 their own, and the two meet only at the spines on the block's edges, which carry vdd and vss.
-Cell A's output reaches the triode lead on metal 5, the lead's strips carry via columns and
+Cell A's output reaches the triode lead on metal 5, the triode lead's strips carry via columns and
 metal 3 and 4 plates, and a 2 um metal 4 bus meets every MIM unit's top plate over its width.
-The lead block holds the shift sink and the clamp's n device under its channel, and the triode
+The triode lead block holds the shift sink and the clamp's n device under its channel, and the triode
 lead, the level shift in its own isolated p-well, the gate feed and the clamp's p device over it.
 Every deep n-well is tapped around its whole ring.
 
 The block covers 71,460 um2 and signs off in signoff/vdga.toml: no DRC error in KLayout's
 deck or Magic's full rules, LVS matched, the planted layout faults caught (the triode lead's gate
 on z by LVS, the deep n-wells' taps left out by the layout check). The model bench's fit of the
-extracted block at tt gives 474 fF on z besides C (with the inputs of cells B, the lead's well and the level shift's sense), 824 fF on w1 and 1022 fF on w2 with all their loads at the Q = 1 code, and r_z of 2.1 MOhm at the 10 MHz code. The doublets' common sources of cell A are not drawn as mirror
+extracted block at tt gives 474 fF on z besides C (with the inputs of cells B, the triode lead's well and the level shift's sense), 824 fF on w1 and 1022 fF on w2 with all their loads at the Q = 1 code, and r_z of 2.1 MOhm at the 10 MHz code. The doublets' common sources of cell A are not drawn as mirror
 images (50.8 against 68.1 fF and 119.0 against 103.3 fF).
 
 Sign-off extracts capacitance only. A comparison with wire resistance (runs/vdga_rc.toml, run
@@ -1188,7 +1188,7 @@ between the two plates on top of the kit's MIM model, 4.7 % of C counted twice; 
 it, which leaves f0 about 4 % low.
 
 The excess phase of one VDGA as an integrator at 33 MHz, the top f0 code and the Q = 1 code,
-with the servo setting the lead's gate at the typical trim code (bench vdga_phase on the
+with the servo setting the triode lead's gate at the typical trim code (bench vdga_phase on the
 extracted block, ``signoff run signoff/vdga.toml``), is -4.8 deg at tt, -2.0 at ss_cold, -3.7 at ss_hot, -5.4 at ff_cold and -11.0 at ff_hot against the loop-phase budget of
 +-0.86 deg, which the design misses for the same reason as Q at the Q = 2 and top f0 codes.
 

@@ -123,7 +123,7 @@ Second harmonic from the triode lead's body
    With its n-well on vcm the triode lead's threshold moved with the z swing, and its conductance changed
    by 22 % over z +- 70 mV even with the gate following z (lead). The n-well now sits on the top
    plate, which follows z within the i R drop, so that term is gone (under 0.01 %). The well's
-   junction (about 50 fF) hangs on the top plate, which is joined to z through the lead's R
+   junction (about 50 fF) hangs on the top plate, which is joined to z through the triode lead's R
    alone, so at f0 it loads z like any other capacitance there. THD fell from 2.25 to 1.2 % at
    ff_cold on the extracted VDGAs.
 
@@ -513,7 +513,7 @@ with ``parasitics = "rc"``. Both VDGAs of the filter are simulated from the extr
 other blocks from their schematics, at the typical lead trim code and with no mismatch.
 
 Lead block after the level-shift lead
-   The lead gained a level shift and lost its five-device feed, so the block above cells C was
+   The triode lead gained a level shift and lost its five-device feed, so the block above cells C was
    redrawn: under its channel the shift sink (160/8 as one 16-finger device) and the clamp's n
    device, over it the triode lead, the shift follower in an isolated p-well of its own, the
    two-finger 0.42/20 feed and the clamp's p device. The follower's gate senses the top plate on
@@ -532,10 +532,10 @@ Wire resistance in the capacitor's path
    with wire resistance, against 2.071 and 2.013 with capacitance only (q2, tt). The
    capacitor's path and the supplies were reworked until the two extractions agreed.
 
-   Cell A's output now reaches the lead on M5, straight to a plate over the lead's z strips,
+   Cell A's output now reaches the triode lead on M5, straight to a plate over the triode lead's z strips,
    and the inputs of cells B reach the same plate on their own riser. The wiring from cell A
    then sits in series with a current source, ahead of the point that cells B sense, where it
-   adds no lead. Every strip of the lead has a column of via1 under an M2 stripe, and M3 and
+   adds no lead. Every strip of the triode lead has a column of via1 under an M2 stripe, and M3 and
    M4 plates join the z strips over the lower half and the top-plate strips over the upper
    half. The top-plate plates rise into a 2 um M4 bus, which meets each MIM unit's top plate
    over its whole width, and each bottom plate leaves on a 1.4 um M4 riser to a 2 um bus.
@@ -553,9 +553,9 @@ Wire resistance in the capacitor's path
    At ss_cold, vss alone still mattered: with its resistors at 1 mOhm Q read 1.950 and 1.773
    against 1.933 and 1.725 with every resistor (vdd alone at 1 mOhm: 1.934 and 1.729). The
    extraction joins every guard ring of the substrate in one node, so the rings of the n
-   cascodes and of the lead block, on tracks tied to the links and the trunk, let the p dump
+   cascodes and of the triode lead block, on tracks tied to the links and the trunk, let the p dump
    cascodes' current into the substrate and out through the mirror rows' rings. Those tracks
-   now hold only guard rings and reach vss through the substrate, and the lead block's vss
+   now hold only guard rings and reach vss through the substrate, and the triode lead block's vss
    track drops to cell A's mirror rail. The change in Q at ss_cold went from -1.27 and -4.06 %
    to the figures below.
 
@@ -652,8 +652,8 @@ Plate-to-plate capacitance in the extraction
    code and 5.5 % low at the top code.
 
 Excess phase of the drawn VDGA
-   vdga_phase now biases the lead through lead_bias with the bank's 20 uA and the typical lead
-   trim code, so the servo sets the lead's gate at every corner. On the block as committed
+   vdga_phase now biases the triode lead through lead_bias with the bank's 20 uA and the typical lead
+   trim code, so the servo sets the triode lead's gate at every corner. On the block as committed
    (``signoff sim signoff/vdga.toml vdga_phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``,
    extracted, capacitance only) it reads -4.98 deg at tt, -1.99 at ss_cold, -2.88 at ss_hot,
    -6.05 at ff_cold and -10.79 at ff_hot, against +-0.86 deg, so the row stays missed at every

@@ -276,7 +276,7 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
      - The plate orientation was not shown, and a note misplaced the triode lead's well.
      - medium
      - The swapped plates were simulated (f0 at the top code -1.0 %, Q -0.4 and -1.1 %), the note
-       on the lead's n-well corrected, and Magic's plate-to-plate capacitance (4.7 % of C, counted
+       on the triode lead's n-well corrected, and Magic's plate-to-plate capacitance (4.7 % of C, counted
        twice) kept in sign-off, which leaves f0 about 4 % low.
      - The recorded runs in the design notes (plate orientation, plate-to-plate capacitance).
    * - R34
@@ -373,7 +373,7 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
    * - R49
      - A binding row rested on the missing wire resistance.
      - high
-     - Cell A's output reaches the lead on metal 5, the lead's strips have via columns and plates
+     - Cell A's output reaches the triode lead on metal 5, the triode lead's strips have via columns and plates
        on metals 3 and 4, a 2 um metal 4 bus meets each MIM unit's top plate, and every mirror row
        and unit has its own supply rail on metal 5, joined only at the block's edge spines.
      - The RC comparison at tt and ss_cold in the design notes; vdga_tails with and without wire

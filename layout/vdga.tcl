@@ -263,7 +263,7 @@ foreach net {z w vdd} {
     track_note [dict get $mtracks $net] [dict get $trunks $net]
 }
 
-# The lead block's vss track (shift sink and guard rings) drops to cell A's mirror rail just
+# The triode lead block's vss track (shift sink and guard rings) drops to cell A's mirror rail just
 # left of the block rather than to the trunk, which carries the dump cascodes' currents.
 set x_vss [expr {$col_r - 0.4}]
 set y_vss [dict get $mtracks vss]

@@ -22,7 +22,7 @@ Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-con
 
 ## Results
 
-The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them. The Q rows marked trimmed run with the lead trim that the q2 bench finds at 27 C and 3.3 V for each corner's process and each sample, held at the corner's own temperature and supply, with in1 at vcm - 20, 0 and +20 mV (the worst counts). Every other row runs at the typical trim code, 4, the code that tt trims to (lead_trim_typical in benches/codes.inc).
+The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them. The Q rows marked trimmed run with the trim that the q2 bench finds at 27 C and 3.3 V for each corner's process and each sample, held at the corner's own temperature and supply, with in1 at vcm - 20, 0 and +20 mV (the worst counts). Every other row runs at the typical trim code, 4, the code that tt trims to (lead_trim_typical in benches/codes.inc).
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The Python model (jamb_biquad/model.py) solves the two-integrator loop from bloc
 
 ![model against transistors over the f0 codes](doc/model_sweep.png)
 
-The code register (rtl/biquad_ctrl.sv) holds the f0 and Q codes and, on its own strobe, the lead trim. It goes through the stock OpenROAD flow on sky130hd in the command bench flow, on a 60 um square die with a 50 um core. It has 15 flip-flops and 119 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on the final netlist and its parasitics, with a 5 % derate, gives a worst slack of 0.275 ns at the slow corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both of them hold.
+The code register (rtl/biquad_ctrl.sv) holds the f0 and Q codes and, on its own strobe, the trim. It goes through the stock OpenROAD flow on sky130hd in the command bench flow, on a 60 um square die with a 50 um core. It has 15 flip-flops and 119 cells besides fill, routes with no DRC or antenna violation, and OpenSTA on the final netlist and its parasitics, with a 5 % derate, gives a worst slack of 0.275 ns at the slow corner (ss, 100 C, 1.60 V) and 0.106 ns at the fast one (ff, -40 C, 1.95 V), both of them hold.
 
 ## Use
 
