@@ -1082,19 +1082,19 @@ Blocks
      - ccva_range
    * - lead, lead_bias
      - lead resistance at the typical trim code (Ohm); R gmC; servo and both shifts (uA)
-     - 337; 0.260; 114
+     - 326; 0.252; 114
      - lead, tt
    * - lead, lead_bias
      - R gmC against its own 27 C value at ss_cold, ss_hot, ff_cold, ff_hot (%)
-     - +1.2, +2.3, -1.2, -0.2
+     - +1.3, +2.3, -1.2, -0.2
      - lead
    * - lead, lead_bias
      - R over z at vcm - 60 and + 60 mV (%)
-     - +0.18, -0.15 at tt; +2.6, -1.2 at ss_cold
+     - +0.18, -0.15 at tt; +2.8, -1.2 at ss_cold
      - lead
    * - lead, lead_bias
      - top plate's conductance and capacitance at 10 MHz with the sense in place (uS, fF)
-     - 0.32, 102 at tt; -0.01 to 0.21, 98 to 135 elsewhere
+     - 0.32, 102 at tt; 0.01 to 0.22, 98 to 136 elsewhere
      - lead
    * - lead, lead_bias
      - sigma of R gmC over 30 samples (%); sigma of the servo's error (mV)

@@ -282,8 +282,8 @@ Replica unit's offset at one eighth of the width
    replica unit 3.4 %, the DAC and its poly resistors 3.0 %, the replica triode 1.8 %, the
    followers 1.3 % and the error amplifier 0.9 %. Wider resistors (2 um), larger p mirrors,
    a replica triode of two strings of eight lead fingers and a 6/6 follower brought it to
-   2.8 %. It is 3.6 % in the design as built, which also keeps the 40 mV input of the next
-   entry. The 1.5 % budget is missed and listed. The trim takes out the static part.
+   2.8 %. Back at the 40 mV input of the next entry it was 3.6 %, and 2.4 % once the error
+   amplifier's pair grew (bench lead, 30 samples at tt, the typical trim code). The 1.5 % budget is missed and listed. The trim takes out the static part.
 
 Replica triode's square term at a 100 mV drop
    A 50 mV input with a 100 mV drop read R gmC 14.3 % low at ss_cold. There the triode lead's
@@ -494,6 +494,18 @@ Operating point that fell back to a transient one
    Transient op started"). Every bench's post script reads run.log and leaves all its figures
    out when one of these lines is there. Decks that compute their figures in the control section
    write them to figures.txt, which the post script prints only after that check.
+
+A sweep that stopped on q2's own rows
+   With the transistors' samples added to ``make sweep``, the mismatch run of model_parameters and
+   q2 exited non-zero, because signoff sim reports q2_top as missed, and make stopped before the
+   sweep's table. q2 now runs in a step of its own whose exit is ignored, since the sweep reads its
+   tables and counts the samples it finds, and model_parameters still stops the target when it
+   fails.
+
+A block bench left on the filter's old ports
+   ag_cascodes instantiated the whole filter without the trim lines lt0 to lt3, so ngspice refused
+   it once biquad gained them. It drives them from the code table now, as every filter bench does.
+   No row reads it, so CI did not show the fault; make blocks runs it.
 
 Two-point AC sweeps and noise plot names in the model bench
    The model's cell deck first read gm from ``ac lin 2 100k 10meg``, which ngspice 45 runs as

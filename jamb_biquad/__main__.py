@@ -217,20 +217,10 @@ def ccva_range(folder):
 def printed(folder):
     """Figures that the deck wrote to figures.txt rather than printed, so they pass the log's check first."""
     path = Path(folder) / "figures.txt"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        try:
-            number = float(value)
-        except ValueError:
-            number = None
-        if not equals or not name.strip().isidentifier() or number is None or not np.isfinite(number):
-            raise MeasurementError(f"{path}: '{line.strip()}' is not 'name = number'")
-        figures[name.strip()] = number
+    figures = tables.read_figures(path)
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise MeasurementError(f"{path}: {bad[0]} is not a finite number")
     if not figures:
         raise MeasurementError(f"{path} holds no figure")
     return figures

@@ -105,15 +105,7 @@ def dc_lines(name, nodes):
 def dc_levels(folder, name):
     """{node: mV from vcm} of a file written by dc_lines."""
     path = Path(folder) / name
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    levels = {}
-    for line in path.read_text().splitlines():
-        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        try:
-            levels[found.group(1)] = float(found.group(2))
-        except (AttributeError, ValueError):
-            raise MeasurementError(f"{path}: '{line}' is not 'node = value'") from None
+    levels = tables.read_figures(path)
     if not levels or not all(math.isfinite(value) for value in levels.values()):
         raise MeasurementError(f"{path} holds no finite levels")
     return levels

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import MeasurementError
+from . import MeasurementError, tables
 from . import commands as command_bench
 from .blocks import ROOT, simulate
 
@@ -83,17 +83,7 @@ def expected():
 def read_margins(path):
     """The printed margins, every one of them present and finite, with the least of each group."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not found:
-            raise MeasurementError(f"{path.name}: unreadable line '{line}'")
-        try:
-            values[found.group(1)] = float(found.group(2))
-        except ValueError:
-            raise MeasurementError(f"{path.name}: {found.group(1)} is not a number") from None
+    values = tables.read_figures(path)
     figures = {}
     for name in expected():
         if name not in values or not math.isfinite(values[name]):

@@ -51,3 +51,25 @@ def scale(columns):
         raise MeasurementError("the scale column does not rise")
     return values
 
+
+
+def read_figures(path):
+    """{name: value} of a file of 'name = number' lines, as ngspice's print and echo write them.
+
+    Blank lines are passed over; a missing file, a line of another form or a value that is not a
+    number fails. Whether a value must be finite, or which names must be there, is the caller's."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not name.strip().isidentifier():
+            raise MeasurementError(f"{path.name}: unreadable line '{line.strip()}', not 'name = number'")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path.name}: {name.strip()} is not a number") from None
+    return figures

@@ -15,6 +15,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from jamb_biquad import MeasurementError, tables  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "blocks" / "vdga_tails.sp"
 
@@ -92,17 +95,10 @@ def control(found):
 def figures(path):
     """The printed currents, every one present and finite, with each unit's tail spread in percent."""
     path = Path(path)
-    if not path.is_file():
-        raise TailsError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not found:
-            raise TailsError(f"{path.name}: unreadable line '{line}'")
-        try:
-            values[found.group(1)] = float(found.group(2))
-        except ValueError:
-            raise TailsError(f"{path.name}: {found.group(1)} is not a number") from None
+    try:
+        values = tables.read_figures(path)
+    except MeasurementError as error:
+        raise TailsError(str(error)) from None
     result = {}
     for unit in UNITS:
         for role in ROLES:

@@ -37,3 +37,23 @@ def test_missing_column_fails(tmp_path):
     write_table(path, [1e3, 1e4, 1e5], {"v(in)": np.array([1.0, 1.0, 1.0])})
     with pytest.raises(MeasurementError):
         tables.column(tables.read(path), "v(out)")
+
+
+def test_read_figures_of_print_and_echo_lines(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("r_ohm = 3.3729594302e+02\n\nservo_ua = -1.14e2\n  gm_ms=0.77\n")
+    assert tables.read_figures(path) == {"r_ohm": pytest.approx(337.29594302, abs=0), "servo_ua": -114.0, "gm_ms": 0.77}
+
+
+@pytest.mark.parametrize("text, message", [("r_ohm 337\n", "unreadable"), ("r ohm = 337\n", "unreadable"),
+                                           ("r_ohm = three\n", "not a number")])
+def test_read_figures_refuses_garbled_lines(tmp_path, text, message):
+    path = tmp_path / "figures.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        tables.read_figures(path)
+
+
+def test_read_figures_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        tables.read_figures(tmp_path / "figures.txt")
