@@ -87,7 +87,7 @@ One VDGA is drawn in Magic by layout/vdga.tcl, which places the kit's generated 
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout and Icarus Verilog, the sky130A kit under PDK_ROOT, OpenROAD, Yosys and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, Python 3 with NumPy and pytest (matplotlib and KLayout's Python module for the plots only), and the machine's `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS there is signed off. The filter is SIGNOFF OPEN today: every item that fails is on signoff/pending, and CI prints that list. .ci/run installs the Python packages and Debian's make, patch, rsync, time, python3-yaml and iverilog, checks that the tools are there, and calls `make all` (netlists, layout, LVS netlists and extraction) and `make test` (pytest, the layout check for floating wells and an untied substrate, then `signoff run` of both configurations with their planted faults). It prints the run's time at its end as "whole run". On a clean clone with an empty HOME on 8 cores, the whole run took 673 s, and 676 s with the package installs; the q2 bench is about two thirds of its simulation time.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout and Icarus Verilog, the sky130A kit under PDK_ROOT, OpenROAD, Yosys and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, Python 3 with NumPy and pytest (matplotlib and KLayout's Python module for the plots only), and the machine's `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS there is signed off. The filter is SIGNOFF OPEN today: every item that fails is on signoff/pending, and CI prints that list. .ci/run installs the Python packages and Debian's make, patch, rsync, time, python3-yaml and iverilog, checks that the tools are there, and calls `make all` (netlists, layout, LVS netlists and extraction) and `make test` (pytest, the layout check for floating wells and an untied substrate, then `signoff run` of both configurations with their planted faults). It prints the run's time at its end as "whole run". On a clean clone with an empty HOME on 8 cores, the whole run took 656 s, and 659 s with the package installs; the q2 bench is about two thirds of its simulation time.
 
 ## Layout of the repository
 
