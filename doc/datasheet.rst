@@ -106,12 +106,15 @@ the triode lead path. It is set once for each die on a test floor, as below, and
 temperature and supply.
 
 Setting the trim
-   At 27 C and 3.3 V, with the top f0 code and the Q = 2 code loaded, in1 at vcm, in3 at vss and
-   in2 driven through 20 Ohm, Q is measured from the -3 dB points of the BP response. 1/Q falls
-   almost linearly with the code, so two codes (3 and 11) give the code for Q = 2, and the two
-   codes around it are measured as well. The code whose Q lies nearest 2 is kept. The q2 bench
-   does exactly this for each corner's process and passives and each sample's own mismatch,
-   then measures at the corner's own temperature and supply with the code held.
+   At 27 C and 3.3 V, with the top f0 code and the Q = 2 code loaded, in1 tied to the filter's vcm
+   pin, as in BP use, and never to a separate mid-rail source, which reads Q lower and trims to a
+   lower code, in3 at vss and in2 driven through 20 Ohm, Q is measured from the -3 dB points of the
+   BP response. The vcm pin carries the filter's own signal ripple, and in1 returns it through cell
+   A of VDGA1, so Q depends on how in1 is tied. 1/Q falls almost linearly with the code, so two
+   codes (3 and 11) give the code for Q = 2, and the two codes around it are measured as well. The
+   code whose Q lies nearest 2 is kept. The q2 bench does exactly this for each corner's process
+   and passives and each sample's own mismatch, then measures at the corner's own temperature and
+   supply with the code held.
 
 Source impedance
    The source that drives in2 or in3 is in series with C, so its resistance adds lead phase. With
@@ -162,7 +165,8 @@ Ports
    * - in1
      - input
      - vcm +- 20 mV DC
-     - LP input; tied to vcm when unused, since it sets the output's DC level
+     - LP input; tied to the vcm pin when unused and during the trim (Setting the trim); its DC
+       level sets the output's
    * - in2, in3
      - input
      - any DC
@@ -180,7 +184,8 @@ Ports
    * - lt0 to lt3
      - input
      - 1.8 V CMOS
-     - static lead trim from the code register, set once for each die at 27 C and 3.3 V
+     - static lead trim from the code register, set once for each die at 27 C and 3.3 V as
+       Setting the trim gives
    * - out
      - output
      - 0.48 V (ss_cold) to 1.00 V (ff_hot), 0.74 V at tt

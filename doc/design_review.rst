@@ -5,7 +5,7 @@ The plan of the filter was reviewed against the requirements before any circuit 
 finding below is a failing case that was worked through by hand, with the fix taken into the plan
 and the test or run that shows it. R1 to R13 come from the first review, S1 and S2 from a second
 one, R14 to R26 from the review of the first circuit, of the triode lead that answers it, and two
-trials that followed, R27 to R42 and R48 to R50 from the review of the drawn and modelled filter and
+trials that followed, R27 to R42 and R48 to R51 from the review of the drawn and modelled filter and
 its trials, and R43 to R47 from the review of the plan for the triode lead's rebuild. Every finding names its test or run; a finding whose figure is still missed stands on the pending list.
 
 .. list-table::
@@ -385,3 +385,8 @@ its trials, and R43 to R47 from the review of the plan for the triode lead's reb
      - Taken into the design as R40; the servo holds R gmC within the budget, and ff_hot keeps a
        residual that R gmC does not explain.
      - As R40; the three recorded attempts at q2_top.
+   * - R51
+     - Trim with in1 on a stiff mid-rail source, use on the vcm pin: Q reads high at ff_hot.
+     - medium
+     - Datasheet: in1 on the vcm pin during the trim.
+     - q2 keeps in1 on the vcm pin throughout; no run compares the ties.

@@ -16,13 +16,13 @@ The published form runs from +-1.5 V with 20 pF capacitors. Each Arbel-Goldminz 
                                └── 30 pF MIM ── vss
 ```
 
-Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C. A triode pfet (the triode lead) sits between z and the capacitor's top plate and cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop. Its gate sits one level shift below its own top plate: an n follower senses the plate by its gate alone, so nothing draws DC current from z, and it drives the gate through about 800 kOhm, so the channel bootstraps the gate to z at f0. lead_bias is an R gm servo. A replica Arbel-Goldminz unit at one eighth of the cells' current drives a replica of 64 lead fingers, and an error amplifier sets the followers' sinks (line gls) so that R gmC stays at a ratio of matched currents and resistors. A 4-bit lead trim (lt0 to lt3) scales that ratio. It is set once for each die at 27 C and 3.3 V and takes out the MIM corner, which the triode lead cannot follow, and the triode lead path's static mismatch. The capacitor's bottom plate faces the driven pin. A small MOS clamp on each w node stays off within vcm +- 0.3 V and keeps the filter out of a limit cycle in overload. One VDGA is drawn in Magic (layout/vdga.tcl), and both VDGAs of the filter are simulated from its extraction. The datasheet (doc/datasheet.rst) gives ports, codes, the trim procedure and the figures of every block.
+Each VDGA is an Arbel-Goldminz cell A driving the inner node z and a current-controlled voltage amplifier of cells B and C. A triode pfet (the triode lead) sits between z and the capacitor's top plate and cancels the lag of the w-node poles, which at 4 pF is no longer small against the loop. Its gate sits one level shift below its own top plate: an n follower senses the plate by its gate alone, so nothing draws DC current from z, and it drives the gate through about 800 kOhm, so the channel bootstraps the gate to z at f0. lead_bias is an R gm servo. A replica Arbel-Goldminz unit at one eighth of the cells' current drives a replica of 64 lead fingers, and an error amplifier sets the followers' sinks (line gls) so that R gmC stays at a ratio of matched currents and resistors. A 4-bit lead trim (lt0 to lt3) scales that ratio. It is set once for each die at 27 C and 3.3 V, with in1 tied to the filter's vcm pin, as in BP use, and never to a separate mid-rail source, which reads Q lower and trims to a lower code. It takes out the MIM corner, which the triode lead cannot follow, and the triode lead path's static mismatch. The capacitor's bottom plate faces the driven pin. A small MOS clamp on each w node stays off within vcm +- 0.3 V and keeps the filter out of a limit cycle in overload. One VDGA is drawn in Magic (layout/vdga.tcl), and both VDGAs of the filter are simulated from its extraction. The datasheet (doc/datasheet.rst) gives ports, codes, the trim procedure and the figures of every block.
 
 ![the drawn VDGA](doc/vdga_layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them. The Q rows marked trimmed run with the trim that the q2 bench finds at 27 C and 3.3 V for each corner's process and each sample, held at the corner's own temperature and supply, with in1 at vcm - 20, 0 and +20 mV (the worst counts). Every other row runs at the typical trim code, 4, the code that tt trims to (lead_trim_typical in benches/codes.inc).
+The figures below come from `signoff run signoff/biquad.toml` (the run that CI makes), with both VDGAs simulated from Magic's extraction of the drawn layout, each device's fingers merged into one device by scripts/merge_fingers.py, and the bank, buffer and bias cells from their schematics. Worst means the worst of the five corners, and the mismatch rows ran 30 samples at each of them. The Q rows marked trimmed run with the trim that the q2 bench finds under the trim's conditions above for each corner's process and each sample, held at the corner's own temperature and supply, with in1 at vcm - 20, 0 and +20 mV (the worst counts). Every other row runs at the typical trim code, 4, the code that tt trims to (lead_trim_typical in benches/codes.inc).
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
