@@ -601,7 +601,7 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
    * - lead_tracking, R gmC against its own 27 C value (lead, project row)
      - +-3 %
      - 0 %
-     - +2.33 % (ss_hot), -1.17 % (ff_cold)
+     - +2.21 % (ss_cold), -1.91 % (ff_hot)
      - met
      - schematic
    * - servo_stability, phase margin of the servo in place (servo_loop, project row)
@@ -642,12 +642,13 @@ the other blocks schematic. The project's own rows and the stretch rows follow t
      - extracted
 
 q2_top and q2_top_mismatch are missed at ff_hot and stay on the pending list as out of reach,
-with three recorded attempts on the trimmed lead. Trimmed to Q = 2 at 27 C and 3.3 V, Q at the
-top f0 code rises at ff with temperature and supply, while R gmC holds within 2.3 % of its 27 C
-value at every corner. At the 10 MHz code, which the specification binds, the same rise takes Q
-to 2.186 nominally and 2.253 at worst over 150 samples. The drawn VDGA's own row (excess_phase_top
-in signoff/vdga.toml, the integrator's excess phase at the top f0 code against +-0.86 deg)
-misses as well, -4.3 deg at tt and -10.4 deg at ff_hot at the typical trim code.
+with three recorded attempts on the trimmed lead. Trimmed to Q = 2 at 27 C and 3.3 V, Q at the top
+f0 code rises at ff with temperature and supply, while R gmC holds within -1.9 to +2.2 % of its
+27 C value at the five corners (bench lead, schematic). At the 10 MHz code, which the specification
+binds, the same rise takes Q to 2.186 nominally and 2.253 at worst over 150 samples. The drawn
+VDGA's own row (excess_phase_top in signoff/vdga.toml, the integrator's excess phase at the top f0
+code against +-0.86 deg) misses as well, -4.8 deg at tt and -11.0 deg at ff_hot at the typical trim
+code (``signoff run signoff/vdga.toml``, extracted).
 
 .. list-table:: The filter at every corner (extracted)
    :header-rows: 1
@@ -1091,7 +1092,7 @@ Blocks
      - lead, tt
    * - lead, lead_bias
      - R gmC against its own 27 C value at ss_cold, ss_hot, ff_cold, ff_hot (%)
-     - +1.3, +2.3, -1.2, -0.2
+     - +2.2, +0.8, +0.3, -1.9
      - lead
    * - lead, lead_bias
      - R over z at vcm - 60 and + 60 mV (%)
@@ -1205,11 +1206,14 @@ Crossings of the operating ranges
 The shortest bench of each block and the filter's q2 (30 samples, each trimmed at 27 C), tune and
 thd ran once outside CI at the crossings of the ranges that the corners leave out, with both VDGAs
 extracted (``make crossings``): ss at 3.6 V and ff at 3.0 V at both temperatures, and ss devices
-with low passives and ff devices with high ones. Every binding row held at every crossing.
-q2_top held at seven of the eight and missed with ff devices, high passives and 85 C, where the
-trim finds code 0 and Q at the top code reads 2.316 (17 of 30 samples above 2.3). The supply's
-share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code, against 2.363 at
-3.6 V. vdga_phase ran at the supply crossings only, at the typical trim code.
+with low passives and ff devices with high ones. Every binding row held at every crossing. q2_top
+held at seven of the eight and missed with ff devices, high passives and 85 C, where the trim finds
+code 0 and Q at the top code reads 2.316 (17 of 30 samples above 2.3). The supply's share of the
+rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code, against 2.363 at 3.6 V.
+vdga_phase ran at the supply crossings only, at the typical trim code. The R gmC column comes from
+a separate run of the lead bench alone at the same crossings (schematic, typical trim code): the
+project row lead_tracking misses at two crossings, -3.7 % at ss, 85 C and 3.6 V and +3.1 % with ss
+devices and low passives at -40 C, against +-3 %.
 
 .. list-table:: Crossings (make crossings)
    :header-rows: 1
@@ -1231,7 +1235,7 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 2.054
      - 33.0
      - 0.69
-     - -2.1
+     - -1.3
      - 99.1
      - -2.4
    * - ss, 85 C, 3.6 V
@@ -1241,7 +1245,7 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 2.172
      - 22.8
      - 0.77
-     - -2.2
+     - -3.7
      - 99.4
      - -4.9
    * - ff, -40 C, 3.0 V
@@ -1251,7 +1255,7 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 1.948
      - 41.3
      - 0.82
-     - +1.4
+     - +2.9
      - 98.4
      - -5.2
    * - ff, 85 C, 3.0 V
@@ -1261,7 +1265,7 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 1.974
      - 28.0
      - 0.72
-     - +1.2
+     - -0.5
      - 98.9
      - -7.9
    * - ss devices, low passives, -40 C
@@ -1271,7 +1275,7 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 1.932
      - 40.2
      - 0.81
-     - +1.9
+     - +3.1
      - 97.4
      - not run
    * - ss devices, low passives, 85 C
@@ -1281,7 +1285,7 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 1.944
      - 27.7
      - 0.62
-     - +2.4
+     - +0.7
      - 98.3
      - not run
    * - ff devices, high passives, -40 C
@@ -1291,7 +1295,7 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 1.958
      - 33.7
      - 0.74
-     - -1.1
+     - +0.1
      - 99.4
      - not run
    * - ff devices, high passives, 85 C
@@ -1301,6 +1305,6 @@ share of the rise at ff shows here: ff_hot at 3.0 V reads 1.974 at the top code,
      - 2.316
      - 22.1
      - 1.25
-     - -0.2
+     - -1.7
      - 99.7
      - not run

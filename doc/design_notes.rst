@@ -333,14 +333,14 @@ Phase margin of the servo with a larger amplifier
 Q at the top code at ff_hot after the trim
    Trimmed to Q = 2 at 27 C and 3.3 V, Q at the Q = 2 and top f0 codes reads 1.912 (ss_cold) to
    2.363 (ff_hot), and 1.830 to 2.408 over 30 samples at every corner, where the triode lead
-   without a servo read 1.60 to 2.48. R gmC holds within 2.3 % of its 27 C value at every
-   corner, yet at ff Q rises with temperature and supply after the trim (4 % from 3.3 to 3.6 V
-   at 27 C, 6 % from 27 to 85 C at 3.3 V, measured with R_k at two units). A replica unit whose tails and mirrors have the cells'
-   own lengths tracks that rise and left every corner within 2.04 to 2.09 nominally, but its
-   narrow mirrors spread R gmC by sigma 10 % and the binding row then failed. Longer tails or
-   mirrors alone (p tails at L = 1, n mirrors at L = 4) did not track it. The three attempts are
-   recorded in runs/attempts/q2_top_1.txt to q2_top_3.txt, and q2_top and q2_top_mismatch stand
-   as out of reach on the pending list.
+   without a servo read 1.60 to 2.48. R gmC holds within -1.9 to +2.2 % of its 27 C value at the
+   five corners (lead, schematic), yet at ff Q rises with temperature and supply after the trim
+   (4 % from 3.3 to 3.6 V at 27 C, 6 % from 27 to 85 C at 3.3 V, measured with R_k at two units). A
+   replica unit whose tails and mirrors have the cells' own lengths tracks that rise and left every
+   corner within 2.04 to 2.09 nominally, but its narrow mirrors spread R gmC by sigma 10 % and the
+   binding row then failed. Longer tails or mirrors alone (p tails at L = 1, n mirrors at L = 4)
+   did not track it. The three attempts are recorded in runs/attempts/q2_top_1.txt to q2_top_3.txt,
+   and q2_top and q2_top_mismatch stand as out of reach on the pending list.
 
 Model
 -----
@@ -514,6 +514,15 @@ Two-point AC sweeps and noise plot names in the model bench
    spectra noise1, noise3 and so on, but ngspice numbers plots across every analysis of the run,
    so the filter deck's spectrum was not where it looked. Each noise run now reads its spectrum
    with ``setplot previous``.
+
+R gmC's 27 C reference taken at the corner's temperature
+   Bench lead set ``option temp = 27`` and then ran ``reset``, which in ngspice 45 restores the
+   deck's ``.temp``, so its 27 C reference ran at the corner's own temperature and only the
+   supply changed. lead_tracking read +1.3, +2.3, -1.2 and -0.2 % at ss_cold, ss_hot, ff_cold and
+   ff_hot. The temperature is now set after the reset. The same run reads +2.2, +0.8, +0.3 and
+   -1.9 % (signoff sim signoff/biquad.toml lead, schematic), still within +-3 %, and the lead
+   bench alone at the crossings of make crossings reads -3.7 % at ss, 85 C and 3.6 V and +3.1 %
+   with ss devices, low passives and -40 C, which is listed.
 
 Drawn VDGA layout
 -----------------

@@ -89,12 +89,13 @@ let top_c_ff = -1e15 * imag(i(vz) + i(vtop)) / (2 * pi * 1e7)
 print top_g_us >> figures.txt
 print top_c_ff >> figures.txt
 
-* the same process, passives and trim code at 27 C and 3.3 V, where the trim is set
+* the same process, passives and trim code at 27 C and 3.3 V, where the trim is set; the
+* temperature is set after the reset, which restores the deck's .temp
 alterparam vtop_ac = 0
 alterparam vdd = 3.3
 alterparam vlogic = 1.8
-option temp = 27
 reset
+option temp = 27
 op
 let r_27 = 5e-3 / abs(i(vtop))
 set r_27 = "$&r_27"

@@ -46,7 +46,7 @@ The figures below come from `signoff run signoff/biquad.toml` (the run that CI m
 | worst slack, slow and fast corners, 5 % derate | >= 0 ns | | 0.275 ns (slow), 0.106 ns (fast) | flow | met, OpenSTA on the final netlist |
 | Q at the Q = 2 and top f0 codes, trimmed (project row) | 1.7 to 2.3 | 2.053 | 1.912 (ss_cold), 2.363 (ff_hot) | q2 | missed at ff_hot, out of reach |
 | the same, 30 mismatch samples at every corner (project row) | 1.7 to 2.3 | 1.979 to 2.078 | 1.830 (ss_cold), 2.408 (ff_hot) | q2 | missed at ff_hot, out of reach |
-| R gmC against its own 27 C value (project row) | within +-3 % | 0 % | +2.33 % (ss_hot), -1.17 % (ff_cold) | lead | met, schematic |
+| R gmC against its own 27 C value (project row) | within +-3 % | 0 % | +2.21 % (ss_cold), -1.91 % (ff_hot) | lead | met, schematic |
 | lead servo's phase margin, in place (project row) | >= 60 deg | 68.2 deg | 68.0 deg (ss_hot) | servo_loop | met |
 | lead servo and both level shifts (project row) | <= 150 uA | 114 uA | 127 uA (ff_cold) | lead | met, schematic |
 | least tail current over vcm +- 0.15 V (project rows) | >= 95 % | | 97.4 % (80 uA), 96.7 % (cell A, 110 uA), ss_cold | ag_window | met, schematic |
@@ -57,7 +57,7 @@ The trim codes that the search chose are 4 at tt, 0 at both ss corners and 11 at
 
 The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches, and both layout faults are caught, the triode lead's gate on z by LVS and the deep n-wells' taps left out by the layout check that CI runs. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner (-4.8 deg at tt, -11.0 deg at ff_hot). The drawn block covers 71,460 um2. A comparison with wire resistance extracted, run once outside CI, moves Q by at most 0.33 % at tt and by 0.94 % (10 MHz code) and 3.44 % (top code) at ss_cold (design notes), and every extracted tail current by at most 0.41 %.
 
-The missed rows are the project's own: Q at the Q = 2 and top f0 codes rises at ff with temperature and supply after the trim at 27 C, while R gmC holds within 2.3 % of its 27 C value, so at ff_hot it reads 2.36. Three attempts on the trimmed lead are recorded (runs/attempts). signoff/pending lists these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis.
+The missed rows are the project's own: Q at the Q = 2 and top f0 codes rises at ff with temperature and supply after the trim at 27 C, while R gmC holds within -1.9 to +2.2 % of its 27 C value (bench lead, schematic), so at ff_hot it reads 2.36. Three attempts on the trimmed lead are recorded (runs/attempts). signoff/pending lists these with their figures, together with the budgets of the plan and the block targets that the design misses, and doc/design_notes.rst gives the analysis.
 
 ![LP, BP and HP at tt](doc/modes_tt.png)
 
