@@ -53,7 +53,7 @@ The figures below come from `signoff run signoff/biquad.toml` (the run that CI m
 | BP f0 at typical (stretch) | >= 30 MHz | 29.97 MHz | | tune | missed by 0.1 %, extracted VDGAs |
 | LP offset sigma, 30 samples (stretch) | <= 10 mV | 3.15 mV | | offset | met |
 
-The trim codes that the search chose are 4 at tt, 0 at both ss corners and 11 at both ff corners, and over the samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. The run took about 10 min on 8 cores (both configurations 11 min 26 s) and ends SIGNOFF OPEN. The q2 bench (trim search and three in1 levels at 155 points) takes about two thirds of its simulation time, some 2,980 of 4,590 CPU seconds as its run folders' file times give them.
+The trim codes that the search chose are 4 at tt, 0 at both ss corners and 11 at both ff corners, and over the samples 2 to 9 at tt, 0 to 4 at ss and 8 to 15 at ff. In the CI run of commit ed6f272 on 8 cores its spec check took 793 s and its faults 167 s, and it ends SIGNOFF OPEN. The q2 bench (trim search and three in1 levels at 155 points) takes about two thirds of its simulation time, some 2,980 of 4,590 CPU seconds as its run folders' file times give them.
 
 The drawn VDGA has its own configuration (signoff/vdga.toml, kind analog): DRC shows no error in KLayout's deck or Magic's full rules, LVS matches, and both layout faults are caught, the triode lead's gate on z by LVS and the deep n-wells' taps left out by the layout check that CI runs. Its one row, the integrator's excess phase at the top f0 code against the loop-phase budget (+-0.86 deg), is missed at every corner (-4.8 deg at tt, -11.0 deg at ff_hot). The drawn block covers 71,460 um2. A comparison with wire resistance extracted, run once outside CI, moves Q by at most 0.33 % at tt and by 0.94 % (10 MHz code) and 3.44 % (top code) at ss_cold (design notes), and every extracted tail current by at most 0.41 %.
 
@@ -87,7 +87,7 @@ One VDGA is drawn in Magic by layout/vdga.tcl, which places the kit's generated 
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout and Icarus Verilog, the sky130A kit under PDK_ROOT, OpenROAD, Yosys and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, Python 3 with NumPy and pytest (matplotlib and KLayout's Python module for the plots only), and the machine's `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS there is signed off. The filter is SIGNOFF OPEN today: every item that fails is on signoff/pending, and CI prints that list. .ci/run installs the Python packages and Debian's make, patch, rsync, time, python3-yaml and iverilog, checks that the tools are there, and calls `make all` (netlists, layout, LVS netlists and extraction) and `make test` (pytest, the layout check for floating wells and an untied substrate, then `signoff run` of both configurations with their planted faults). It prints the run's time at its end as "whole run". On a clean clone with an empty HOME on 8 cores, the whole run took 656 s, and 659 s with the package installs; the q2 bench is about two thirds of its simulation time.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout and Icarus Verilog, the sky130A kit under PDK_ROOT, OpenROAD, Yosys and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, Python 3 with NumPy and pytest (matplotlib and KLayout's Python module for the plots only), and the machine's `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS there is signed off. The filter is SIGNOFF OPEN today: every item that fails is on signoff/pending, and CI prints that list. .ci/run installs the Python packages and Debian's make, patch, rsync, time, python3-yaml and iverilog, checks that the tools are there, and calls `make all` (netlists, layout, LVS netlists and extraction) and `make test` (pytest, the layout check for floating wells and an untied substrate, then `signoff run` of both configurations with their planted faults). It prints the run's time at its end as "whole run". On a clean clone of commit ed6f272 with an empty HOME on 8 cores, the whole run took 1094 s, and 1100 s with the package installs, within 20 minutes; the q2 bench is about two thirds of its simulation time.
 
 ## Layout of the repository
 
